@@ -1,0 +1,45 @@
+* tahboost input power with no load
+
+.param vdd=0.55 fclk=250k
+.param settle=40 window=20
+.csparam fclk={fclk}
+.csparam settle={settle}
+.csparam window={window}
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../spice/tahboost.spice
+
+vsupply supply 0 {vdd}
+rsupply supply pin 10
+cpin pin 0 1n
+vpin pin vin 0
+
+vclock clock_source 0 pulse(0 {vdd} 0 20n 20n {0.5/fclk-20n} {1/fclk})
+rclock clock_source clk 10k
+
+xdut vin vout 0 clk tahboost
+
+.ic v(vout)={3*vdd} v(xdut.c1t)={vdd} v(xdut.c2t)={vdd} v(vin)={vdd} v(pin)={vdd}
+.option method=gear
+.tran {0.0025/fclk} {(settle+window)/fclk} uic
+
+.control
+set num_threads=1
+save v(vin) i(vpin) v(vout) @c.xdut.xcout.c1[i] @c.xdut.cwire_vout[i]
+run
+
+let period = 1/fclk
+let start = settle*period
+let stop = (settle+window)*period
+
+* energy still going into COUT is not consumed
+let power_in = v(vin)*i(vpin)
+let power_stored = v(vout)*(@c.xdut.xcout.c1[i] + @c.xdut.cwire_vout[i])
+meas tran energy_in integ power_in from=$&start to=$&stop
+meas tran energy_stored integ power_stored from=$&start to=$&stop
+meas tran vout_noload avg v(vout) from=$&start to=$&stop
+
+let pin_uw = 1e6*(energy_in - energy_stored)/(stop - start)
+print pin_uw vout_noload
+.endc
+
+.end

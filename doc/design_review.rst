@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan was broken by working concrete cases through it by hand, at the
+worst corner, with real loads and parasitics. Each finding below holds a
+failing case, the fix taken, and the test or run that covers it. No limit of
+the specification was eased for any of them. Rows marked "open" are not
+closed yet and stand in ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Switches sized at tt fail the Vout row at ss_cold (VIN 0.5 V, 2 uA,
+       250 kHz). A pfet_01v8_lvt loses about 0.2 V of overdrive from tt to
+       ss_cold and its conductance falls 5 to 80 times, so Rout reaches 215 to
+       430 kOhm and Vout 0.8 to 1.07 V.
+     - serious
+     - Every switch is sized at ss_cold, 0.5 V, 0 C with the gate voltage it
+       really sees. Rout is budgeted with the two-phase expression, not the
+       sum of the slow and fast limits.
+     - rows ``vout_min`` and ``function`` at ss_cold; the switches bench.
+       Open: the first cut still collapses at ss_cold (see
+       ``doc/failures/ss-cold-collapse.md``).
+   * - 2
+     - PMOS leakage at ff_hot against light-load efficiency (VIN 0.6 V,
+       0.2 uA, 25 kHz). The lvt PMOS threshold moves about 0.35 V from
+       ss_cold to ff_hot, and the product of on-resistance and off current
+       does not depend on width, so four switches leak 0.3 to 1 uW against
+       0.33 uW of output.
+     - serious
+     - The lvt PMOS switches take L of 0.5 um and the highest resistance the
+       Vout row allows. SWi1 is a standard pfet_01v8. ``efficiency_light`` at
+       ff_hot is expected out of reach (about 40 % at best) and stays pending
+       with this analysis until three sizing attempts are recorded.
+     - rows ``efficiency_light``, ``efficiency``, ``efficiency_typ``; the
+       switches bench at ff_hot.
+   * - 3
+     - SWvout is driven by the voltage on C1, not by VIN. At ss_cold C1 loses
+       90 mV in phase 2, so its source-gate voltage falls to about 0.41 V.
+     - serious
+     - SWvout is twice as wide as the switches driven from VIN (W 320 um).
+       Its gate charge is recycled into C2, so the width costs little power.
+     - row ``vout_min`` at ss_cold; the switches bench prints its
+       on-resistance with the loaded drive (VIN less 80 mV).
+   * - 4
+     - M3 of sw_vout in the substrate cannot turn SWvout on. Its source sits
+       on C2T (about 1 V), and body effect lifts its threshold to about
+       0.72 V against 0.42 V of drive.
+     - serious
+     - M3 has its body on C2T, in an isolated p-well over deep n-well tied to
+       VOUT, with L of 0.5 um.
+     - rows ``function`` and ``vout_min``; the converter bench prints the
+       SWvout gate settling time (``gate_settle_ns``).
+   * - 5
+     - Minimum-length nfet_01v8_lvt is near threshold at ss_cold (about
+       0.65 V), so a pull-down needs microseconds to move a 1 pF gate.
+     - serious
+     - Every nfet_01v8_lvt takes L of at least 0.5 um.
+     - rows ``startup`` and ``function`` at ss_cold; the switches bench.
+   * - 6
+     - Reverse path from VOUT to VIN at the start of phase 1. SWvout conducts
+       backwards as soon as C1T falls below VOUT, and about 1 pC a cycle flows
+       back even without the path through SWvdd1.
+     - moderate
+     - P1D is P1 delayed on its rising edge and closes SWvdd1 and SWvdd2. The
+       first cut showed far more than the estimate and two more fixes were
+       needed (findings 10 and 11).
+     - the converter figure ``qrev_pc``; rows ``efficiency`` and
+       ``noload_power``.
+   * - 7
+     - The turn-off of SWvdd at ss_cold. Its M2 has a source-gate voltage of
+       about VIN, so a minimum M2 needs 0.2 us or more against a dead time of
+       107 ns.
+     - moderate
+     - M2 is one eighth of M1 (W 20 um). At ss, 0.5 V, 0 C the gate of M1
+       reaches 90 % of its node in 15 ns. The dead time is counted from the
+       fall of P1D.
+     - row ``startup_mismatch`` (10 seeds at ss_cold); ``qrev_pc``.
+
+Cases from a second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - PMOS switches sized at 15 kOhm saturate below the current they carry
+       at ss_cold. Each switch passes 8 pC in under 2 us, so over 4 uA, but
+       a 15 kOhm switch in weak inversion saturates near 2.3 uA.
+     - serious
+     - The switches are sized near 5 kOhm at ss_cold, as the specification's
+       budget gives, not 15 kOhm. The leakage budget at ff_hot grows with
+       that and is measured by the switches bench and the efficiency rows.
+     - rows ``vout_min`` and ``efficiency`` at ss_cold and ff_hot; the
+       switches bench. Open at ss_cold.
+   * - 9
+     - A start-up run passes when the converter settles at a collapsed
+       output. A weak mismatch sample settles near 0.15 V, where the load
+       sink has backed off, and reaches 90 % of that at once.
+     - serious
+     - The startup bench counts start-up only when the final output has
+       settled (under 1 % of drift over the last ten cycles) above 2.3 VIN,
+       which is 1.15 V at 0.5 V and where the whole load current flows.
+       Otherwise ``cycles_to_90`` is 10000.
+     - rows ``startup``, ``startup_mismatch``, ``startup_low``; the tests of
+       the startup bench in ``tests/test_benches.py``.
+
+Findings from the first transistor cut
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - At the start of phase 1 both ground switches closed together, so C2T
+       fell with C1T. M3 of sw_vout kept its gate drive and dragged the
+       SWvout gate down with C2T, which held SWvout on while C1T fell below
+       VOUT. At tt, 0.55 V and 2 uA, 3.3 pC of the 8 pC delivered flowed back
+       each cycle, and with a short dead time the output collapsed every
+       seven cycles.
+     - serious
+     - SWgnd2 closes on P1D, after SWgnd1. C2T then stays at 2 VIN while
+       C1T collapses, so M3 turns off at once.
+     - ``qrev_pc`` in the converter bench; ``doc/failures/reverse-charge-swvout.md``.
+   * - 11
+     - With SWgnd2 delayed, SWvout still conducted backwards while C1T fell,
+       because its gate sat at C2T (2 VIN) and only M2 could lift it, once
+       C1T was a threshold below VOUT. SWgnd1 then pulled the reverse current
+       from VOUT through SWvout and C1.
+     - serious
+     - A 0.5 pF cap_mim_m3_1 from the SWgnd1 gate to the SWvout gate lifts
+       that gate by about 0.13 V as phase 1 starts. In the schematic run at
+       tt the reverse charge fell from 3.2 pC to 0.6 pC a cycle.
+     - ``qrev_pc`` in the converter bench.

@@ -1,0 +1,27 @@
+#!/usr/bin/env python3
+"""Copy the sign-off table of the last run into README.md between its results markers."""
+import pathlib
+import re
+import sys
+
+root = pathlib.Path(__file__).resolve().parent.parent
+table_path = root / "build/signoff/tahboost/spec/table.md"
+readme_path = root / "README.md"
+
+table = table_path.read_text().strip()
+if not table.startswith("| Row |"):
+    sys.exit(f"{table_path}: not a sign-off table")
+
+block = (
+    "<!-- results: written by `make summary` from build/signoff/tahboost/spec/table.md -->\n"
+    "From the last `signoff run signoff/tahboost.toml`. The Status column says whether a figure\n"
+    "comes from the schematic or the extracted layout; Worst is the worst value over the corners\n"
+    "and mismatch samples that the row covers.\n\n"
+    f"{table}\n"
+    "<!-- /results -->"
+)
+text = readme_path.read_text()
+pattern = re.compile(r"<!-- results:.*?<!-- /results -->", re.S)
+if not pattern.search(text):
+    sys.exit(f"{readme_path}: no results markers")
+readme_path.write_text(pattern.sub(lambda _: block, text))

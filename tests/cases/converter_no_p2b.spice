@@ -1,0 +1,23 @@
+* Converter stand-in with P2B renamed, 1 MHz clock
+
+.include stand_in_parts.spice
+
+.subckt tahboost VIN VOUT VSS CLK
+
+iin VIN VSS 20u
+rclk CLK VSS 1meg
+vp2b P2_B VSS pulse(0.55 0 50n 10n 10n 440n 1u)
+
+* output rises by 25 mV every cycle
+vout VOUT VSS pwl(0 1.3 8u 1.5)
+
+* gates slow from 6 us
+xcore VSS core_stub slow_from=6e-6 slow_until=1
+
+xcout VOUT VSS output_cap
+cwire_vout VOUT VSS 40p
+
+rc1t C1T VSS 1meg
+rc2t C2T VSS 1meg
+
+.ends

@@ -1,0 +1,19 @@
+* No-load stand-in whose output is still discharging, 1 MHz clock
+
+.include stand_in_parts.spice
+
+.subckt tahboost VIN VOUT VSS CLK
+
+iin VIN VSS 20u
+rclk CLK VSS 1meg
+
+* output falls by 25 mV every cycle
+vout VOUT VSS pwl(0 1.7 8u 1.5)
+
+xcout VOUT VSS output_cap
+cwire_vout VOUT VSS 40p
+
+rc1t C1T VSS 1meg
+rc2t C2T VSS 1meg
+
+.ends

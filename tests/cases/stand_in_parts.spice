@@ -1,0 +1,32 @@
+* Parts shared by the stand-ins, for a 1 MHz clock
+
+* switch whose gate is the inner node g
+.subckt switch_stub drive vss
+egate g vss drive vss 1
+.ends
+
+* output capacitor, with the inner name c1 of the kit's MiM capacitor
+.subckt output_cap top bottom
+c1 top bottom 60p
+.ends
+
+* gate waveforms
+* The SWvout gate normally falls from 1.5 V to 1.0 V between 80 ns and 120 ns
+* of the cycle and bounces back up by 0.1 V at 140 ns. Between slow_from and
+* slow_until every gate swings further and the SWvout gate falls to 0.8 V
+* over 100 ns instead. Both sets agree at the cycle boundaries.
+.subckt core_stub vss slow_from=0 slow_until=0
+vsquare square vss pulse(0 1 600n 20n 20n 340n 1u)
+vfast fast vss pulse(0 1 80n 40n 40n 480n 1u)
+vslow slow vss pulse(0 1 80n 100n 40n 420n 1u)
+vbounce bounce vss pulse(0 0.2 130n 10n 10n 1n 1u)
+bselect select vss v = time < {slow_from} ? 0 : (time < {slow_until} ? 1 : 0)
+
+bdrive1 drive1 vss v = (1.2 + 0.2*v(select))*v(square)
+bdrive2 drive2 vss v = 0.2 + (0.9 + 0.1*v(select))*v(square)
+bdrive3 drive3 vss v = v(select) > 0.5 ? 1.5 - 0.7*v(slow) : 1.5 - 0.5*(v(fast) - v(bounce))
+
+xswvdd1 drive1 vss switch_stub
+xswvdd2 drive2 vss switch_stub
+xswvout drive3 vss switch_stub
+.ends

@@ -1,0 +1,253 @@
+"""Tests of the figures printed by the converter, startup and noload benches."""
+
+import math
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+TESTS = Path(__file__).resolve().parent
+BENCHES = TESTS.parent / "benches"
+CASES = TESTS / "cases"
+CIRCUIT = ".include ../spice/tahboost.spice"
+TIMEOUT = 120
+REL = 0.005
+
+FIGURES = {
+    "converter.sp": (
+        "vout", "efficiency_pct", "ripple_mv", "qrev_pc", "gate_settle_ns",
+        "swing_vdd1", "swing_vdd2", "swing_vout",
+    ),
+    "startup.sp": ("cycles_to_90", "vout_final", "started", "drift"),
+    "noload.sp": ("pin_uw", "vout_noload"),
+}
+
+# measures that a bench expects to find nothing in some runs, as sign-off is told
+CONFIG = tomllib.loads((TESTS.parent / "signoff" / "tahboost.toml").read_text())
+MAY_FAIL = {f"{bench['name']}.sp": tuple(bench.get("may_fail", ())) for bench in CONFIG["bench"]}
+
+# stand-in clock of 1 MHz, window from 4 us to 8 us
+SHORT = {"fclk": "1Meg", "settle": 4, "window": 4}
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+PROBLEM_LINE = re.compile(
+    r"^\s*error\b|failed!|checkvalid|aborted|timestep too small", re.IGNORECASE
+)
+
+
+class BenchError(Exception):
+    """ngspice reported an error, or a figure is missing or garbled."""
+
+
+def run_deck(deck, names, may_fail=()):
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=deck.parent,
+            capture_output=True, text=True, timeout=TIMEOUT,
+        )
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"{deck}: no result after {TIMEOUT} s")
+    if result.returncode < 0:
+        pytest.fail(f"{deck}: ngspice crashed (signal {-result.returncode})")
+
+    allowed = re.compile(r"\bmeas\w*\s+(?:tran\s+)?(%s)\b" % "|".join(map(re.escape, may_fail))) if may_fail else None
+    problems = [
+        line.strip()
+        for line in (result.stdout + result.stderr).splitlines()
+        if PROBLEM_LINE.search(line) and not (allowed and allowed.search(line))
+    ]
+    if result.returncode:
+        problems.append(f"ngspice exit status {result.returncode}")
+
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                problems.append(f"garbled figure: {line.strip()}")
+    for name in names:
+        if name not in figures:
+            problems.append(f"missing figure: {name}")
+        elif not math.isfinite(figures[name]):
+            problems.append(f"garbled figure: {name} = {figures[name]}")
+
+    if problems:
+        raise BenchError(f"{deck}:\n" + "\n".join(problems))
+    return figures
+
+
+def run_bench(folder, bench, case, **params):
+    lines = (BENCHES / bench).read_text().splitlines()
+    assert lines.count(CIRCUIT) == 1, f"{bench} has no single line {CIRCUIT!r}"
+
+    # The last .param wins, so the overrides follow the bench's own.
+    index = lines.index(CIRCUIT)
+    lines[index:index + 1] = [f".include {CASES / case}"] + [
+        f".param {name}={value}" for name, value in params.items()
+    ]
+
+    deck = folder / bench
+    deck.write_text("\n".join(lines) + "\n")
+    return run_deck(deck, FIGURES[bench], MAY_FAIL.get(bench, ()))
+
+
+def check(figures, **expected):
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=REL, abs=1e-6), name
+
+
+# ngspice behaviour
+
+def test_ngspice_measures(tmp_path):
+    deck = tmp_path / "ngspice_measures.sp"
+    shutil.copy(CASES / deck.name, deck)
+    figures = run_deck(deck, ("first_fall_us", "swing", "mean", "area_us", "last_level"))
+
+    # first fall after 2.2 us, not the first of the run (0.505 us)
+    # triangle 0 V, 1 V, 3 V, 0 V at 0, 1, 2, 3 us
+    check(figures, first_fall_us=2.505, swing=3 - 0.5, mean=2.5 / 2, area_us=2.5, last_level=2)
+
+
+def test_ngspice_missing_crossing(tmp_path):
+    deck = tmp_path / "ngspice_no_crossing.sp"
+    shutil.copy(CASES / deck.name, deck)
+    with pytest.raises(BenchError, match="missing figure: crossing_us"):
+        run_deck(deck, ("peak", "crossing_us"))
+
+
+# converter, steady output
+
+@pytest.fixture(scope="module")
+def steady(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("steady")
+    return run_bench(folder, "converter.sp", "converter_steady.spice", **SHORT)
+
+
+def test_converter_vout(steady):
+    # dips of 40, 40, 20 and 20 mV, each 300 ns wide on average in 1 us
+    check(steady, vout=1.5 - 0.3 * (0.04 + 0.04 + 0.02 + 0.02) / 4)
+
+
+def test_converter_ripple(steady):
+    # last cycle only; earlier dips are 40 mV and 200 mV
+    check(steady, ripple_mv=20)
+
+
+def test_converter_reverse_charge(steady):
+    # While a dip falls (100 ns), COUT and the wire load (100 pF together)
+    # give back 100 pF times its depth, and the 2 uA load takes 0.2 pC of it.
+    charge = [100 * depth - 0.2 for depth in (0.04, 0.04, 0.02, 0.02)]
+    check(steady, qrev_pc=sum(charge) / 4)
+
+
+def test_converter_efficiency(steady):
+    # no stored energy over whole cycles
+    power_load = 2e-6 * 1.491
+    power_in = (0.55 - 10 * 6e-6) * 6e-6
+    check(steady, efficiency_pct=100 * power_load / power_in)
+
+
+def test_converter_gate_swings(steady):
+    check(steady, swing_vdd1=1.2, swing_vdd2=0.9, swing_vout=0.5)
+
+
+def test_converter_gate_settling(steady):
+    # P2B passes vdd/2 at 55 ns. The SWvout gate passes 1.0 + 0.1 * 0.5 V at
+    # 80 + 0.9 * 40 ns, and again after its bounce at 146 ns. The slow early
+    # cycles would give 115 ns.
+    check(steady, gate_settle_ns=80 + 0.9 * 40 - 55)
+
+
+# converter, output still charging
+
+@pytest.fixture(scope="module")
+def charging(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("charging")
+    return run_bench(folder, "converter.sp", "converter_charging.spice", **SHORT)
+
+
+def test_converter_charging_efficiency(charging):
+    # 100 pF charging from 1.4 V to 1.5 V over the window
+    energy_in = (0.55 - 10 * 20e-6) * 20e-6 * 4e-6
+    energy_load = 2e-6 * 1.45 * 4e-6
+    energy_stored = 0.5 * 100e-12 * (1.5**2 - 1.4**2)
+    check(charging, efficiency_pct=100 * energy_load / (energy_in - energy_stored))
+
+
+def test_converter_charging_output(charging):
+    # the output current never reverses
+    check(charging, vout=1.45, ripple_mv=25, qrev_pc=0)
+
+
+def test_converter_charging_gates(charging):
+    # Slow gates in the last cycle only. The SWvout gate passes
+    # 0.8 + 0.1 * 0.7 V at 80 + 0.9 * 100 ns, where the early cycles give 61 ns.
+    check(charging, swing_vdd1=1.4, swing_vdd2=1.0, swing_vout=0.7)
+    check(charging, gate_settle_ns=80 + 0.9 * 100 - 55)
+
+
+def test_converter_missing_cout(tmp_path):
+    with pytest.raises(BenchError, match=r"xdut\.xcout\.c1"):
+        run_bench(tmp_path, "converter.sp", "converter_no_cout.spice", **SHORT)
+
+
+def test_converter_missing_p2b(tmp_path):
+    with pytest.raises(BenchError, match=r"xdut\.p2b"):
+        run_bench(tmp_path, "converter.sp", "converter_no_p2b.spice", **SHORT)
+
+
+# start-up, 150 cycles at 1 MHz
+
+def test_startup_exponential(tmp_path):
+    # Settles at 1.2 V, above 2.3 * 0.5 V. The dip at 30 us gives a second
+    # 90 % crossing near 31.5 us, which must not count.
+    figures = run_bench(tmp_path, "startup.sp", "startup_exponential.spice", fclk="1Meg", vdd=0.5)
+    check(figures, cycles_to_90=8 * math.log(10), vout_final=1.2, started=1, drift=0)
+
+
+def test_startup_below_floor(tmp_path):
+    # same output, below 2.3 * 0.55 V
+    figures = run_bench(tmp_path, "startup.sp", "startup_exponential.spice", fclk="1Meg", vdd=0.55)
+    check(figures, cycles_to_90=1e4, vout_final=1.2, started=0, drift=0)
+
+
+def test_startup_still_rising(tmp_path):
+    # Averages over 140-150 us and 130-140 us are the ramp at 145 us and
+    # 135 us. Without the drift check this would pass at 130.5 cycles.
+    figures = run_bench(tmp_path, "startup.sp", "startup_rising.spice", fclk="1Meg", vdd=0.5)
+    final = 0.01 * 145
+    before = 0.01 * 135
+    check(figures, cycles_to_90=1e4, vout_final=final, started=0, drift=(final - before) / final)
+
+
+def test_startup_sagging(tmp_path):
+    # Falling output, so a drift with its sign kept would pass at 7.1 cycles.
+    figures = run_bench(tmp_path, "startup.sp", "startup_sagging.spice", fclk="1Meg", vdd=0.5)
+    final = 1.6 - 0.0025 * (145 - 10)
+    before = 1.6 - 0.0025 * (135 - 10)
+    check(figures, cycles_to_90=1e4, vout_final=final, started=0, drift=(before - final) / final)
+
+
+def test_startup_shorted_output(tmp_path):
+    figures = run_bench(tmp_path, "startup.sp", "startup_shorted.spice", fclk="1Meg", vdd=0.5)
+    check(figures, cycles_to_90=1e4, vout_final=0, started=0)
+
+
+# no load
+
+def test_noload_discharging(tmp_path):
+    # 100 pF giving up energy from 1.6 V to 1.5 V over the window
+    figures = run_bench(tmp_path, "noload.sp", "noload_discharging.spice", **SHORT)
+    energy_in = (0.55 - 10 * 20e-6) * 20e-6 * 4e-6
+    energy_stored = 0.5 * 100e-12 * (1.5**2 - 1.6**2)
+    check(figures, pin_uw=1e6 * (energy_in - energy_stored) / 4e-6, vout_noload=1.55)
+
+
+def test_noload_missing_wire(tmp_path):
+    with pytest.raises(BenchError, match=r"xdut\.cwire_vout"):
+        run_bench(tmp_path, "noload.sp", "noload_no_wire.spice", **SHORT)

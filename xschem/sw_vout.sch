@@ -1,0 +1,101 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 580 -360 580 -480 {lab=C1T}
+N 500 -480 580 -480 {lab=C1T}
+N 580 -300 580 -280 {lab=VOUT}
+N 580 -280 580 -180 {lab=VOUT}
+N 580 -180 660 -180 {lab=VOUT}
+N 580 -330 620 -330 {lab=VOUT}
+N 620 -330 620 -280 {lab=VOUT}
+N 580 -280 620 -280 {lab=VOUT}
+N 320 -430 320 -450 {lab=VOUT}
+N 320 -450 320 -480 {lab=VOUT}
+N 320 -400 360 -400 {lab=VOUT}
+N 360 -400 360 -450 {lab=VOUT}
+N 320 -450 360 -450 {lab=VOUT}
+N 320 -370 320 -330 {lab=G}
+N 320 -330 320 -290 {lab=G}
+N 320 -330 440 -330 {lab=G}
+N 440 -330 540 -330 {lab=G}
+N 440 -330 440 -290 {lab=G}
+N 440 -230 440 -200 {lab=KICK}
+N 320 -230 320 -210 {lab=C2T}
+N 320 -210 320 -160 {lab=C2T}
+N 320 -260 360 -260 {lab=C2T}
+N 360 -260 360 -210 {lab=C2T}
+N 320 -210 360 -210 {lab=C2T}
+N 220 -160 320 -160 {lab=C2T}
+N 260 -400 280 -400 {lab=C1T}
+N 260 -260 280 -260 {lab=C1T}
+N 260 -400 260 -330 {lab=C1T}
+N 260 -330 260 -260 {lab=C1T}
+N 200 -330 260 -330 {lab=C1T}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -330 0 0 {name=M1
+W=320
+L=0.5
+nf=64
+mult=1
+ad=46.4
+as=47.85
+pd=338.56
+ps=349.14
+nrd=0.0004375
+nrs=0.0004375
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=M2
+W=10
+L=0.35
+nf=2
+mult=1
+ad=1.45
+as=2.9
+pd=10.58
+ps=21.16
+nrd=0.014
+nrs=0.014
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -260 0 0 {name=M3
+W=40
+L=0.5
+nf=8
+mult=1
+ad=5.8
+as=7.25
+pd=42.32
+ps=52.9
+nrd=0.0035
+nrs=0.0035
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/iopin.sym} 200 -330 0 1 {name=p1 lab=C1T}
+C {devices/iopin.sym} 660 -180 0 0 {name=p2 lab=VOUT}
+C {devices/iopin.sym} 220 -160 0 1 {name=p3 lab=C2T}
+C {devices/lab_pin.sym} 500 -480 0 0 {name=p4 lab=C1T}
+C {devices/lab_pin.sym} 320 -480 0 0 {name=p5 lab=VOUT}
+C {devices/lab_pin.sym} 440 -330 0 0 {name=p6 lab=G}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -260 0 0 {name=C1 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
+C {devices/iopin.sym} 440 -200 1 0 {name=p7 lab=KICK}
+T {0.5 pF kick: the rising SWgnd1 gate lifts G as
+C1T collapses, which cuts the reverse charge from VOUT} 480 -250 0 0 0.25 0.25 {}
+T {W 320 L 0.5, twice the VIN switches:
+every output charge passes M1} 700 -380 0 0 0.25 0.25 {}
+T {M2 W 10 is enough, its gate drive
+is 2 VIN when M1 turns off} 200 -580 0 0 0.25 0.25 {}
+T {M3 W 40: settles the 1.6 pF gate in
+phase 2 with only v(C1) of drive
+body on C2T, isolated p-well over deep n-well
+L 0.5, the halo raises Vt at minimum length} 360 -150 0 0 0.25 0.25 {}
+T {nrd and nrs are set to 0.14/W, the model default.
+The symbol default of 0.29/W about doubles the diffusion resistance.} 200 -60 0 0 0.25 0.25 {}

@@ -1,0 +1,3 @@
+# sky130 kit setup, then our own cells
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
