@@ -25,7 +25,8 @@ FIGURES = {
     "noload.sp": ("pin_uw", "vout_noload"),
 }
 
-# measures that a bench expects to find nothing in some runs, as sign-off is told
+# Measures that a bench expects to find nothing in some runs, as sign-off is told.
+# A probe that does not exist is still a failure.
 CONFIG = tomllib.loads((TESTS.parent / "signoff" / "tahboost.toml").read_text())
 MAY_FAIL = {f"{bench['name']}.sp": tuple(bench.get("may_fail", ())) for bench in CONFIG["bench"]}
 
@@ -57,7 +58,8 @@ def run_deck(deck, names, may_fail=()):
     problems = [
         line.strip()
         for line in (result.stdout + result.stderr).splitlines()
-        if PROBLEM_LINE.search(line) and not (allowed and allowed.search(line))
+        if PROBLEM_LINE.search(line)
+        and not (allowed and allowed.search(line) and "no such vector" not in line)
     ]
     if result.returncode:
         problems.append(f"ngspice exit status {result.returncode}")

@@ -1,0 +1,14 @@
+# Output collapses at ss_cold under 2 uA
+
+## What was seen
+At ss_cold (ss, 0 C) with VIN 0.5 V, 2 uA and 250 kHz the converter bench started at 1.3 V and settled at 0.60 V (schematic, `signoff sim signoff/tahboost.toml converter --corner ss_cold --at vdd=0.5`, with the prototype phase generator). The start-up bench at ss_cold never reached a settled output above 1.15 V. At 0.2 uA and 25 kHz the same corner gave 1.30 V and 75 %, so the converter works there and only fails to carry 2 uA.
+
+With the phases fed from timed sources (100 ns dead time) the same happened. In phase 2, C1T stayed 0.2 V above VOUT with the SWvout gate at C2T, so SWvout had only about 0.36 V of source-gate voltage. SWi1 dropped 90 mV. In phase 1 the VIN switches had not fully recharged C1 and C2 at the end of the phase.
+
+## Causes
+1. SWvout is driven by the voltage on C1, not by VIN, and the lvt PMOS threshold at ss_cold is close to 0.5 V. At 320/0.5 it measures 24 kOhm at ss_cold with VIN less 80 mV of drive (`doc/switches.md`), where the budget wants about 5 kOhm.
+2. SWi1, a standard pfet_01v8 with 2 VIN of drive, measures 22 kOhm at ss_cold.
+3. The VIN switches (6.6 kOhm) and the ground switches (6 kOhm) are close to the budget, but the four in series with the two above leave the output impedance well past the 175 kOhm that the Vout row allows.
+
+## Fix
+Not made yet. Widening SWvout and SWi1 about four times at L 0.5 um would meet the resistance budget, but multiplies their leakage at ff_hot, where the efficiency is already below its row. The corner work has to settle this trade with the rows vout_min, efficiency and efficiency_light side by side. Until then vout_min, startup and startup_mismatch stand in signoff/pending.
