@@ -3,11 +3,13 @@
 ## What was seen
 At ss_cold (ss, 0 C) with VIN 0.5 V, 2 uA and 250 kHz the converter bench started at 1.3 V and settled at 0.60 V (schematic, `signoff sim signoff/tahboost.toml converter --corner ss_cold --at vdd=0.5`, with the prototype phase generator). The start-up bench at ss_cold never reached a settled output above 1.15 V. At 0.2 uA and 25 kHz the same corner gave 1.30 V and 75 %, so the converter works there and only fails to carry 2 uA.
 
-With the phases fed from timed sources (100 ns dead time) the same happened. In phase 2, C1T stayed 0.2 V above VOUT with the SWvout gate at C2T, so SWvout had only about 0.36 V of source-gate voltage. SWi1 dropped 90 mV. In phase 1 the VIN switches had not fully recharged C1 and C2 at the end of the phase.
+A by-hand run of the converter bench at ss, 0 C and VIN 0.5 V with the final phase generator showed the chain. SWi1 barely conducted in phase 2 (C1B stayed near 0.47 V while C2T sat at 0.92 V), so C1T never rose far above C2T. M3 of sw_vout then had almost no gate drive and left the SWvout gate near 0.65 V, and SWvout stayed off while VOUT fell. Widening SWi1 to 200/0.35 in a scratch copy lifted the output to 0.93 V after 60 cycles, still falling short and not settled.
+
+With the phases fed from timed sources (100 ns dead time) the same collapse happened. In phase 2, C1T stayed 0.2 V above VOUT with the SWvout gate at C2T, so SWvout had only about 0.36 V of source-gate voltage. SWi1 dropped 90 mV. In phase 1 the VIN switches had not fully recharged C1 and C2 at the end of the phase.
 
 ## Causes
 1. SWvout is driven by the voltage on C1, not by VIN, and the lvt PMOS threshold at ss_cold is close to 0.5 V. At 320/0.5 it measures 24 kOhm at ss_cold with VIN less 80 mV of drive (`doc/switches.md`), where the budget wants about 5 kOhm.
-2. SWi1, a standard pfet_01v8 with 2 VIN of drive, measures 22 kOhm at ss_cold.
+2. SWi1, a standard pfet_01v8 with 2 VIN of drive, measures 22 kOhm at ss_cold. Its 0.92 V of source-gate voltage at VIN 0.5 V is close to the threshold of the standard device there, so the collapse feeds itself: a weak SWi1 leaves C1T low, which takes the drive from M3 of sw_vout and so from SWvout.
 3. The VIN switches (6.6 kOhm) and the ground switches (6 kOhm) are close to the budget, but the four in series with the two above leave the output impedance well past the 175 kOhm that the Vout row allows.
 
 ## Fix
