@@ -18,7 +18,7 @@ L 4 0 50 0 70 {}
 B 5 -92.5 -22.5 -87.5 -17.5 {name=C1T dir=inout}
 B 5 87.5 -2.5 92.5 2.5 {name=VOUT dir=inout}
 B 5 -92.5 17.5 -87.5 22.5 {name=C2T dir=inout}
-B 5 -2.5 67.5 2.5 72.5 {name=KICK dir=in}
+B 5 -2.5 67.5 2.5 72.5 {name=KICK dir=inout}
 T {C1T} -65 -28 0 0 0.2 0.2 {}
 T {VOUT} 65 -8 0 1 0.2 0.2 {}
 T {C2T} -65 12 0 0 0.2 0.2 {}
