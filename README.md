@@ -1,6 +1,6 @@
 # tahboost
 
-tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 for a wearable chip's always-on domain. It takes a 0.5 to 0.6 V thermoelectric or photovoltaic cell and makes a rail near 1.4 V at microamps. At the typical corner, 0.55 V in, 2 uA out and 250 kHz, the schematic gives about 1.47 V at about 74 % efficiency, with the phase generator and gate drive counted (see the results below for the runs).
+tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 for a wearable chip's always-on domain. It takes a 0.5 to 0.6 V thermoelectric or photovoltaic cell and makes a rail near 1.4 V at microamps. At the typical corner, 0.55 V in, 2 uA out and 250 kHz, the schematic gives 1.466 V at 74.2 % efficiency, with the phase generator and gate drive counted, and starts in 34 cycles (`signoff run signoff/tahboost.toml`, results below). The slow and fast corners are not closed yet.
 
 ```
          CLK (VIN level)
@@ -21,6 +21,8 @@ tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 
 2. The switches above the supply control their own gates. SWvdd1 and SWvdd2 have a small inverter supplied from their own capacitor node, so each gate rises only to that node and the switch acts as a diode at turn-off. The gate of SWvout swings between C2T (2 VIN) and VOUT, and its charge goes back into C2 instead of to ground.
 3. The ground switch of C2 closes on P1D, a copy of P1 delayed on its rising edge, and a 0.5 pF kick capacitor from the SWgnd1 gate lifts the SWvout gate as phase 1 starts. Both keep SWvout from conducting backwards while C1T collapses (`doc/failures/reverse-charge-swvout.md`).
 
+The phase generator is a cross-coupled NOR pair whose feedback delays are RC ramps of res_xhigh_po resistors into gate capacitance, and P1D is P1 gated with a tap of the first ramp. Its dead times are about 95 ns at tt, 140 to 190 ns at ss_cold and 45 to 60 ns at ff_hot, and P1D rises 78 ns after P1 at tt (schematic, the phase generator alone with 40 fF on each output). Note that ngspice drops the temperature coefficient of res_xhigh_po, so these delays across temperature are a simulation estimate.
+
 The flying capacitors are 100 pF cap_mim_m3_1 and COUT is 300 pF. Each MIM has its bottom-plate capacitance in the top-level netlist (0.67 pF, from the metal-3 area and fringe values of the kit's extraction rules).
 
 ## Switches
@@ -40,6 +42,24 @@ Every nfet_01v8_lvt has L of at least 0.5 um, where the halo implant no longer l
 ## Results
 
 <!-- results: written by `make summary` from build/signoff/tahboost/spec/table.md -->
+From the last `signoff run signoff/tahboost.toml`. The Status column says whether a figure
+comes from the schematic or the extracted layout; Worst is the worst value over the corners
+and mismatch samples that the row covers.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Vout at Vin 0.55 V, 2 uA, 250 kHz, typical corner | at least 1.3 | 1.4661 | V | tt fclk=250000.0 iload=2e-06 vdd=0.55 | 1.4661 | 1.4661 | met on the schematic |
+| Vout at Vin 0.55 V, 2 uA, 250 kHz, every corner | at least 1.3 | 1.3757 | V | ff_hot fclk=250000.0 iload=2e-06 vdd=0.55 | 1.3757 | 1.4661 | met on the schematic |
+| Vout at Vin 0.5 V, 2 uA, 250 kHz, every corner, extracted core | at least 1.15 | 0.55006 | V | ss_cold fclk=250000.0 iload=2e-06 vdd=0.5 | 0.55006 | 1.3143 | missed on the schematic |
+| efficiency at Vin 0.55 V, 2 uA, 250 kHz, phase generator and gate drive counted, extracted core | at least 65 | 74.171 | % | tt fclk=250000.0 iload=2e-06 vdd=0.55 | 74.171 | 74.171 | met on the schematic |
+| efficiency at Vin 0.55 V, 2 uA, 250 kHz, every corner, extracted core | at least 55 | 33.501 | % | ff_hot fclk=250000.0 iload=2e-06 vdd=0.55 | 33.501 | 74.171 | missed on the schematic |
+| efficiency at 0.2 uA and 25 kHz, Vin of the corner, every corner | at least 50 | 4.2968 | % | ff_hot fclk=25000.0 iload=2e-07 | 4.2968 | 74.862 | missed on the schematic |
+| clock cycles from all nodes at zero, Vin ramping under 2 uA at 250 kHz, to 90 % of final Vout | at most 100 | 10000 | cycles | ss_cold fclk=250000.0 iload=2e-06 | 20.552 | 10000 | missed on the schematic |
+| the start-up row over fixed-seed mismatch samples at slow and 0 C | at most 100 | 10000 | cycles | ss_cold fclk=250000.0 iload=2e-06 sample 1 | 10000 | 10000 | missed on the schematic |
+| input power with no load at 250 kHz, typical corner | at most 1.5 | 0.76835 | uW | tt fclk=250000.0 | 0.76835 | 0.76835 | met on the schematic |
+| magnitude of the model's Vout error against the transistors at 2 uA, 250 kHz, Vin of the corner | at most 3 |  | % |  |  |  | not measured |
+| start-up at Vin 0.4 V with 0.2 uA and 25 kHz, typical corner | at most 100 | 10000 | cycles | tt fclk=25000.0 iload=2e-07 vdd=0.4 | 10000 | 10000 | missed on the schematic (stretch) |
+| lowest model efficiency at Vin 0.55 V from 0.2 to 3 uA, clock scaled with load from 25 to 375 kHz | at least 60 |  | % |  |  |  | not measured (stretch) |
 <!-- /results -->
 
 ## Set-up and use
