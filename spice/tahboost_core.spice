@@ -17,7 +17,7 @@ xdrv_i2 VIN VSS P2B GATE_I2 driver
 xdrv_vdd1 VIN VSS P1D IN_VDD1 driver
 xdrv_vdd2 VIN VSS P1D IN_VDD2 driver
 
-* ground switches, 50 um: about 5.6 kOhm at ss, 0.5 V, 0 C
+* ground switches, 50 um: about 6 kOhm at ss, 0.5 V, 0 C
 XSWGND1 C1B GATE_GND1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=50 L=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 XSWGND2 C2B GATE_GND2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=50 L=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 

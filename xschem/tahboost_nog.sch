@@ -109,7 +109,7 @@ C {lab_pin.sym} 770 -1320 0 1 {name=l16 sig_type=std_logic lab=VIN}
 T {senses the slow PH2_DLY ramp,} 870 -1332 0 0 0.2 0.2 {layer=8}
 T {short L so it turns on early} 870 -1314 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -1140 0 0 {name=MN1A
-W=0.8
+W=2.5
 L=0.5
 nf=1
 mult=1
@@ -129,7 +129,8 @@ N 700 -1140 670 -1140 {lab=CLKB}
 C {lab_pin.sym} 670 -1140 0 0 {name=l19 sig_type=std_logic lab=CLKB}
 N 740 -1140 770 -1140 {lab=VSS}
 C {lab_pin.sym} 770 -1140 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {ends phase 1 and drives the R1A head} 870 -1152 0 0 0.2 0.2 {layer=8}
+T {ends phase 1 and drives the R1A head, wide} 870 -1152 0 0 0.2 0.2 {layer=8}
+T {enough to beat the PMOS leakage at VIN 0.3 V} 870 -1134 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -960 0 0 {name=MN1B
 W=0.42
 L=0.5
@@ -154,8 +155,8 @@ C {lab_pin.sym} 770 -960 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {minimum, keeps PH2_DLY light} 870 -972 0 0 0.2 0.2 {layer=8}
 T {P1 buffer} 1180 -1630 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -1500 0 0 {name=MP2
-W=0.7
-L=0.5
+W=0.8
+L=0.4
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -174,10 +175,10 @@ N 1320 -1500 1290 -1500 {lab=PH1}
 C {lab_pin.sym} 1290 -1500 0 0 {name=l27 sig_type=std_logic lab=PH1}
 N 1360 -1500 1390 -1500 {lab=VIN}
 C {lab_pin.sym} 1390 -1500 0 1 {name=l28 sig_type=std_logic lab=VIN}
-T {sets the P1 fall, matched to MP4A} 1490 -1512 0 0 0.2 0.2 {layer=8}
-T {so P1 and P1D fall together} 1490 -1494 0 0 0.2 0.2 {layer=8}
+T {short L, P1 must fall before P2B} 1490 -1512 0 0 0.2 0.2 {layer=8}
+T {at VIN 0.3 V, matched to MP4A} 1490 -1494 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 -1320 0 0 {name=MN2
-W=2.5
+W=3
 L=0.5
 nf=1
 mult=1
@@ -198,10 +199,10 @@ C {lab_pin.sym} 1290 -1320 0 0 {name=l31 sig_type=std_logic lab=PH1}
 N 1360 -1320 1390 -1320 {lab=VSS}
 C {lab_pin.sym} 1390 -1320 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {wide, P1B falling sits inside the} 1490 -1332 0 0 0.2 0.2 {layer=8}
-T {P2B-to-P1 dead time} 1490 -1314 0 0 0.2 0.2 {layer=8}
+T {P2B-to-P1 dead time and fights MP2} 1490 -1314 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -1140 0 0 {name=MP3
-W=1
-L=0.5
+W=0.85
+L=0.4
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -220,7 +221,8 @@ N 1320 -1140 1290 -1140 {lab=P1B}
 C {lab_pin.sym} 1290 -1140 0 0 {name=l35 sig_type=std_logic lab=P1B}
 N 1360 -1140 1390 -1140 {lab=VIN}
 C {lab_pin.sym} 1390 -1140 0 1 {name=l36 sig_type=std_logic lab=VIN}
-T {output, about 40 fF of driver gates} 1490 -1152 0 0 0.2 0.2 {layer=8}
+T {output, short L so P1 rises about as fast as P2B,} 1490 -1152 0 0 0.2 0.2 {layer=8}
+T {narrow so MN3 still wins over its leakage at 0.3 V} 1490 -1134 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 -960 0 0 {name=MN3
 W=1
 L=0.5
@@ -246,8 +248,8 @@ T {output, same as MN5 and MN7 so the} 1490 -972 0 0 0.2 0.2 {layer=8}
 T {output delays cancel in the dead times} 1490 -954 0 0 0.2 0.2 {layer=8}
 T {P1D gate} 1800 -1630 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 -1500 0 0 {name=MP4A
-W=0.7
-L=0.5
+W=0.8
+L=0.4
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -356,7 +358,7 @@ N 80 -600 50 -600 {lab=P1DB}
 C {lab_pin.sym} 50 -600 0 0 {name=l59 sig_type=std_logic lab=P1DB}
 N 120 -600 150 -600 {lab=VIN}
 C {lab_pin.sym} 150 -600 0 1 {name=l60 sig_type=std_logic lab=VIN}
-T {output, same as MP3} 250 -612 0 0 0.2 0.2 {layer=8}
+T {output, the P1D rise is not timing critical} 250 -612 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -420 0 0 {name=MN5
 W=1
 L=0.5
@@ -426,7 +428,7 @@ C {lab_pin.sym} 770 -420 0 1 {name=l72 sig_type=std_logic lab=VIN}
 T {senses the slow PH1_DLY ramp,} 870 -432 0 0 0.2 0.2 {layer=8}
 T {short L so it turns on early} 870 -414 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -240 0 0 {name=MN6A
-W=1
+W=2.5
 L=0.5
 nf=1
 mult=1
@@ -446,7 +448,8 @@ N 700 -240 670 -240 {lab=CLK}
 C {lab_pin.sym} 670 -240 0 0 {name=l75 sig_type=std_logic lab=CLK}
 N 740 -240 770 -240 {lab=VSS}
 C {lab_pin.sym} 770 -240 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {ends phase 2 and drives the R2 head} 870 -252 0 0 0.2 0.2 {layer=8}
+T {ends phase 2 and drives the R2 head,} 870 -252 0 0 0.2 0.2 {layer=8}
+T {wide for the same reason as MN1A} 870 -234 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -60 0 0 {name=MN6B
 W=0.42
 L=0.5
@@ -471,8 +474,8 @@ C {lab_pin.sym} 770 -60 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {minimum, keeps PH1_DLY light} 870 -72 0 0 0.2 0.2 {layer=8}
 T {P2B output} 1180 -730 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -600 0 0 {name=MP7
-W=1
-L=0.5
+W=0.5
+L=0.4
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -491,7 +494,8 @@ N 1320 -600 1290 -600 {lab=PH2}
 C {lab_pin.sym} 1290 -600 0 0 {name=l83 sig_type=std_logic lab=PH2}
 N 1360 -600 1390 -600 {lab=VIN}
 C {lab_pin.sym} 1390 -600 0 1 {name=l84 sig_type=std_logic lab=VIN}
-T {output, same as MP3} 1490 -612 0 0 0.2 0.2 {layer=8}
+T {output, kept weak so a late P2B rise at ss_cold} 1490 -612 0 0 0.2 0.2 {layer=8}
+T {trims the P2B-to-P1 dead time there} 1490 -594 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 -420 0 0 {name=MN7
 W=1
 L=0.5
@@ -528,7 +532,7 @@ N 1940 -600 1910 -600 {lab=VSS}
 C {lab_pin.sym} 1910 -600 0 0 {name=l91 sig_type=std_logic lab=VSS}
 T {P1D delay tap} 2110 -612 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 -420 0 0 {name=R1B
-L=600
+L=520
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -540,7 +544,7 @@ N 1940 -420 1910 -420 {lab=VSS}
 C {lab_pin.sym} 1910 -420 0 0 {name=l94 sig_type=std_logic lab=VSS}
 T {with R1A sets the P1-to-P2B dead time} 2110 -432 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 -240 0 0 {name=R2
-L=940
+L=900
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -555,4 +559,5 @@ T {tahboost_nog, non-overlapping two-phase generator} -300 -1780 0 0 0.5 0.5 {}
 T {The dead times come from xhigh_po RC delays rather than inverter chains. At VIN of 0.5 to 0.6 V a MOS delay} -300 80 0 0 0.3 0.3 {}
 T {spreads by 5 to 15 times between ss_cold and ff_hot, while the poly RC only follows its temperature coefficient.} -300 110 0 0 0.3 0.3 {}
 T {PH1 and PH2 drive the resistors themselves, so the output stages appear on both sides of each dead time and cancel.} -300 140 0 0 0.3 0.3 {}
-T {MP1B and MP6B still switch late in the RC tail at ss_cold, which is why the dead times grow there.} -300 170 0 0 0.3 0.3 {}
+T {At start-up (VIN near 0.3 V) the output edges take microseconds and outlast the RC delay. The phase order then rests on} -300 170 0 0 0.3 0.3 {}
+T {MP2 and MP4A turning P1 and P1D off before MP6B lifts PH2, and on MN1A and MN6A beating the PMOS leakage.} -300 200 0 0 0.3 0.3 {}
