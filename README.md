@@ -48,15 +48,15 @@ and mismatch samples that the row covers.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vout at Vin 0.55 V, 2 uA, 250 kHz, typical corner | at least 1.3 | 1.4661 | V | tt fclk=250000.0 iload=2e-06 vdd=0.55 | 1.4661 | 1.4661 | met on the schematic |
-| Vout at Vin 0.55 V, 2 uA, 250 kHz, every corner | at least 1.3 | 1.3757 | V | ff_hot fclk=250000.0 iload=2e-06 vdd=0.55 | 1.3757 | 1.4661 | met on the schematic |
-| Vout at Vin 0.5 V, 2 uA, 250 kHz, every corner, extracted core | at least 1.15 | 0.55006 | V | ss_cold fclk=250000.0 iload=2e-06 vdd=0.5 | 0.55006 | 1.3143 | missed on the schematic |
-| efficiency at Vin 0.55 V, 2 uA, 250 kHz, phase generator and gate drive counted, extracted core | at least 65 | 74.171 | % | tt fclk=250000.0 iload=2e-06 vdd=0.55 | 74.171 | 74.171 | met on the schematic |
-| efficiency at Vin 0.55 V, 2 uA, 250 kHz, every corner, extracted core | at least 55 | 33.501 | % | ff_hot fclk=250000.0 iload=2e-06 vdd=0.55 | 33.501 | 74.171 | missed on the schematic |
-| efficiency at 0.2 uA and 25 kHz, Vin of the corner, every corner | at least 50 | 4.2968 | % | ff_hot fclk=25000.0 iload=2e-07 | 4.2968 | 74.862 | missed on the schematic |
-| clock cycles from all nodes at zero, Vin ramping under 2 uA at 250 kHz, to 90 % of final Vout | at most 100 | 10000 | cycles | ss_cold fclk=250000.0 iload=2e-06 | 20.552 | 10000 | missed on the schematic |
+| Vout at Vin 0.55 V, 2 uA, 250 kHz, typical corner | at least 1.3 | 1.4662 | V | tt fclk=250000.0 iload=2e-06 vdd=0.55 | 1.4662 | 1.4662 | met on the schematic |
+| Vout at Vin 0.55 V, 2 uA, 250 kHz, every corner | at least 1.3 | 1.3756 | V | ff_hot fclk=250000.0 iload=2e-06 vdd=0.55 | 1.3756 | 1.4662 | met on the schematic |
+| Vout at Vin 0.5 V, 2 uA, 250 kHz, every corner, extracted core | at least 1.15 | 0.60386 | V | ss_cold fclk=250000.0 iload=2e-06 vdd=0.5 | 0.60386 | 1.3144 | missed on the schematic |
+| efficiency at Vin 0.55 V, 2 uA, 250 kHz, phase generator and gate drive counted, extracted core | at least 65 | 74.155 | % | tt fclk=250000.0 iload=2e-06 vdd=0.55 | 74.155 | 74.155 | met on the schematic |
+| efficiency at Vin 0.55 V, 2 uA, 250 kHz, every corner, extracted core | at least 55 | 33.369 | % | ff_hot fclk=250000.0 iload=2e-06 vdd=0.55 | 33.369 | 74.155 | missed on the schematic |
+| efficiency at 0.2 uA and 25 kHz, Vin of the corner, every corner | at least 50 | 4.2595 | % | ff_hot fclk=25000.0 iload=2e-07 | 4.2595 | 74.868 | missed on the schematic |
+| clock cycles from all nodes at zero, Vin ramping under 2 uA at 250 kHz, to 90 % of final Vout | at most 100 | 10000 | cycles | ss_cold fclk=250000.0 iload=2e-06 | 20.55 | 10000 | missed on the schematic |
 | the start-up row over fixed-seed mismatch samples at slow and 0 C | at most 100 | 10000 | cycles | ss_cold fclk=250000.0 iload=2e-06 sample 1 | 10000 | 10000 | missed on the schematic |
-| input power with no load at 250 kHz, typical corner | at most 1.5 | 0.76835 | uW | tt fclk=250000.0 | 0.76835 | 0.76835 | met on the schematic |
+| input power with no load at 250 kHz, typical corner | at most 1.5 | 0.76939 | uW | tt fclk=250000.0 | 0.76939 | 0.76939 | met on the schematic |
 | magnitude of the model's Vout error against the transistors at 2 uA, 250 kHz, Vin of the corner | at most 3 |  | % |  |  |  | not measured |
 | start-up at Vin 0.4 V with 0.2 uA and 25 kHz, typical corner | at most 100 | 10000 | cycles | tt fclk=25000.0 iload=2e-07 vdd=0.4 | 10000 | 10000 | missed on the schematic (stretch) |
 | lowest model efficiency at Vin 0.55 V from 0.2 to 3 uA, clock scaled with load from 25 to 375 kHz | at least 60 |  | % |  |  |  | not measured (stretch) |

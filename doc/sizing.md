@@ -11,8 +11,8 @@ From `signoff run signoff/tahboost.toml` with the final phase generator, and `si
 | corner | Vout at 0.55 V, 2 uA (V) | efficiency (%) | no-load input (uW) |
 |---|---|---|---|
 | tt | 1.466 | 74.2 | 0.77 |
-| ss_cold | 1.427 | 73.9 | not run |
-| ff_hot | 1.376 | 33.5 | 6.3 |
+| ss_cold | 1.428 | 73.9 | not run |
+| ff_hot | 1.376 | 33.4 | 6.3 |
 
 At ss_cold the converter does not hold its output at 0.5 V (`doc/failures/ss-cold-collapse.md`). SWvout (24 kOhm at ss_cold with VIN less 80 mV of drive) and SWi1 (22 kOhm) are the weak ones.
 
@@ -31,4 +31,4 @@ The gate charge grew about six times and cost 11 points at tt, while ff_hot did 
 
 ## efficiency_light at ff_hot
 
-The plan's analysis puts this row (50 % at 0.2 uA and 25 kHz) out of reach at ff_hot, at about 40 % at best. The present design reaches 4.3 % there (schematic, `signoff run signoff/tahboost.toml`), with the output at 0.99 V and 32.7 pC a cycle flowing back from VOUT, which matches the 2.2 uA off current of SWvout at ff_hot over a 20 us phase. At tt the row gives 66.2 % and at ss_cold 74.9 %. The row stands in `signoff/pending` until three recorded attempts show it either met or out of reach.
+The plan's analysis puts this row (50 % at 0.2 uA and 25 kHz) out of reach at ff_hot, at about 40 % at best. The present design reaches 4.3 % there (schematic, `signoff run signoff/tahboost.toml`), with the output at 0.99 V and 32.7 pC a cycle flowing back from VOUT, which matches the 2.2 uA off current of SWvout at ff_hot over a 20 us phase. At tt the row gives 66.1 % and at ss_cold 74.9 %. The row stands in `signoff/pending` until three recorded attempts show it either met or out of reach.

@@ -1,7 +1,7 @@
 # Output collapses at ss_cold under 2 uA
 
 ## What was seen
-At ss_cold (ss, 0 C) with VIN 0.5 V, 2 uA and 250 kHz the converter bench started at 1.3 V and settled at 0.60 V (schematic, `signoff sim signoff/tahboost.toml converter --corner ss_cold --at vdd=0.5`, with the hand-written prototype phase generator). The xschem phase generator gives the same picture in `signoff run signoff/tahboost.toml`, 0.550 V. The start-up bench at ss_cold never reached a settled output above 1.15 V. At 0.2 uA and 25 kHz the same corner gave 1.30 V and 75 %, so the converter works there and only fails to carry 2 uA.
+At ss_cold (ss, 0 C) with VIN 0.5 V, 2 uA and 250 kHz the converter bench started at 1.3 V and settled at 0.60 V (schematic, `signoff sim signoff/tahboost.toml converter --corner ss_cold --at vdd=0.5`, with the hand-written prototype phase generator). The xschem phase generator gives the same picture in `signoff run signoff/tahboost.toml`, 0.604 V. The start-up bench at ss_cold never reached a settled output above 1.15 V. At 0.2 uA and 25 kHz the same corner gave 1.30 V and 75 %, so the converter works there and only fails to carry 2 uA.
 
 A by-hand run of the converter bench at ss, 0 C and VIN 0.5 V with the final phase generator showed the chain. SWi1 barely conducted in phase 2 (C1B stayed near 0.47 V while C2T sat at 0.92 V), so C1T never rose far above C2T. M3 of sw_vout then had almost no gate drive and left the SWvout gate near 0.65 V, and SWvout stayed off while VOUT fell. Widening SWi1 to 200/0.35 in a scratch copy lifted the output to 0.93 V after 60 cycles, still falling short and not settled.
 
