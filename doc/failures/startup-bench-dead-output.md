@@ -9,4 +9,4 @@ Two cases showed that the first startup bench could not be trusted. A converter 
 
 ## Fixes
 1. Start-up counts only when the average over the last ten cycles is above 2.3 VIN (1.15 V at 0.5 V, where the whole load current flows) and has drifted by less than 1 % from the ten cycles before. Otherwise cycles_to_90 is 10000, so the row fails.
-2. The drift is divided by the final value plus 1 mV, and the crossing starts from the end of the run, with `reached` listed in the bench's may_fail. The shorted stand-in now gives started = 0 and cycles_to_90 = 10000, and its test passes.
+2. The drift is divided by the final value plus 1 mV, and the crossing time keeps the end of the run where no crossing is found, with `reached` listed in the bench's may_fail. The shorted stand-in now gives started = 0 and cycles_to_90 = 10000, and its test passes.
