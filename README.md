@@ -21,7 +21,7 @@ tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 
 2. The switches above the supply control their own gates. SWvdd1 and SWvdd2 have a small inverter supplied from their own capacitor node, so each gate rises only to that node and the switch acts as a diode at turn-off. The gate of SWvout swings between C2T (2 VIN) and VOUT, and its charge goes back into C2 instead of to ground.
 3. The ground switch of C2 closes on P1D, a copy of P1 delayed on its rising edge, and a 0.5 pF kick capacitor from the SWgnd1 gate lifts the SWvout gate as phase 1 starts. Both keep SWvout from conducting backwards while C1T collapses (`doc/failures/reverse-charge-swvout.md`).
 
-The phase generator is a cross-coupled NOR pair whose feedback delays are RC ramps of res_xhigh_po resistors into gate capacitance, and P1D is P1 gated with a tap of the first ramp. Its dead times are 88 ns at tt, 185 to 196 ns at ss_cold and 42 to 51 ns at ff_hot, and P1D rises 76 ns after P1 at tt (schematic, the phase generator alone with 40 fF on each output, resistors at their nominal corner). It switches at 250 kHz from VIN 0.4 V, and at 0.3 V only with a 25 kHz clock. The margin against the 200 ns allowed at ss_cold is thin, and the phase generator alone has not been run with the resistor corners that sign-off pairs with ss_cold and ff_hot. Note also that ngspice drops the temperature coefficient of res_xhigh_po, so these delays across temperature are a simulation estimate.
+The phase generator is a cross-coupled NOR pair whose feedback delays are RC ramps of res_xhigh_po resistors into gate capacitance, and P1D is P1 gated with a tap of the first ramp. Its dead times are 88 ns at tt, 185 to 196 ns at ss_cold and 42 to 51 ns at ff_hot, and P1D rises 76 ns after P1 at tt (schematic, from a standalone testbench of the phase generator with 40 fF on each output and the resistors at their nominal corner, run while it was designed; that testbench is not in the project yet). It switches at 250 kHz from VIN 0.4 V, and at 0.3 V only with a 25 kHz clock. The margin against the 200 ns allowed at ss_cold is thin, and the phase generator alone has not been run with the resistor corners that sign-off pairs with ss_cold and ff_hot. Note also that ngspice drops the temperature coefficient of res_xhigh_po, so these delays across temperature are a simulation estimate.
 
 The flying capacitors are 100 pF cap_mim_m3_1 and COUT is 300 pF. Each MIM has its bottom-plate capacitance in the top-level netlist (0.67 pF, from the metal-3 area and fringe values of the kit's extraction rules).
 
