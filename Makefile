@@ -5,7 +5,7 @@ NETLISTS := $(XSCHEM_CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 
-.PHONY: all netlist sim-typ start noload switches summary test clean
+.PHONY: all netlist sim-typ start noload switches losses summary test clean
 
 all: netlist
 
@@ -40,6 +40,20 @@ switches: netlist
 	  grep -h '^|' $(SWITCH_RUNS)/$$corner*/run.log >> build/switches.md || exit 1; \
 	done
 	mv build/switches.md doc/switches.md
+
+# loss table on the schematic, written to doc/losses.md
+# Each run is corner:vdd:iload:fclk. The device probes of the bench exist only
+# in the schematic, so every run takes --schematic.
+LOSS_RUNS := tt:0.55:2e-6:250e3 ss_cold:0.55:2e-6:250e3 ff_hot:0.55:2e-6:250e3 ff_hot:0.6:2e-7:25e3
+losses: netlist
+	rm -rf build/losses
+	for run in $(LOSS_RUNS); do \
+	  set -- $$(echo $$run | tr : ' '); \
+	  signoff sim signoff/tahboost.toml losses --corner $$1 --schematic --at vdd=$$2 --at iload=$$3 --at fclk=$$4 \
+	    --out build/losses/$$1_$$3 > /dev/null || exit 1; \
+	done
+	$(PYTHON) scripts/losses.py build/losses.md $(foreach run,$(LOSS_RUNS),build/losses/$(word 1,$(subst :, ,$(run)))_$(word 3,$(subst :, ,$(run))))
+	mv build/losses.md doc/losses.md
 
 # results table of the last sign-off run into README.md
 summary:
