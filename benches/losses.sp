@@ -40,7 +40,7 @@ set n = msky130_fd_pr__nfet_01v8_lvt
 set p = msky130_fd_pr__pfet_01v8_lvt
 set devices = ( sw_gnd1 xcore.xswgnd1.$n sw_gnd2 xcore.xswgnd2.$n
 + sw_vdd1 xcore.xswvdd1.xm1.$p sw_vdd2 xcore.xswvdd2.xm1.$p
-+ sw_i1 xcore.xswi1.msky130_fd_pr__pfet_01v8 sw_i2 xcore.xswi2.$p sw_vout xcore.xswvout.xm1.$p
++ sw_i1 xcore.xswi1.$p sw_i2 xcore.xswi2.$p sw_vout xcore.xswvout.xm1.$p
 + gate_gnd1 xcore.xdrv_gnd1.xp1.$p gate_gnd1 xcore.xdrv_gnd1.xn1.$n gate_gnd1 xcore.xdrv_gnd1.xp2.$p gate_gnd1 xcore.xdrv_gnd1.xn2.$n
 + gate_gnd2 xcore.xdrv_gnd2.xp1.$p gate_gnd2 xcore.xdrv_gnd2.xn1.$n gate_gnd2 xcore.xdrv_gnd2.xp2.$p gate_gnd2 xcore.xdrv_gnd2.xn2.$n
 + gate_i1 xcore.xdrv_i1.xp1.$p gate_i1 xcore.xdrv_i1.xn1.$n gate_i1 xcore.xdrv_i1.xp2.$p gate_i1 xcore.xdrv_i1.xn2.$n

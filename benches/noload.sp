@@ -1,4 +1,4 @@
-* tahboost input power with no load
+* tahboost input power and highest node voltage with no load
 
 .param vdd=0.55 fclk=250k
 .param settle=40 window=20
@@ -25,6 +25,7 @@ xdut vin vout 0 clk tahboost
 .control
 set num_threads=1
 save v(vin) i(vpin) v(vout) @c.xdut.xcout.c1[i] @c.xdut.cwire_vout[i]
++ v(xdut.c1t) v(xdut.xcore.xswvdd1.g) v(xdut.xcore.xswvout.g)
 run
 
 let period = 1/fclk
@@ -38,8 +39,20 @@ meas tran energy_in integ power_in from=$&start to=$&stop
 meas tran energy_stored integ power_stored from=$&start to=$&stop
 meas tran vout_noload avg v(vout) from=$&start to=$&stop
 
+* highest node, for the rating of the 1.8 V devices
+* C1T reaches 3 VIN, the SWvdd1 gate follows it, and the kick can lift the
+* SWvout gate above VOUT.
+meas tran peak_vout max v(vout) from=$&start to=$&stop
+meas tran peak_c1t max v(xdut.c1t) from=$&start to=$&stop
+meas tran peak_gate_vdd1 max v(xdut.xcore.xswvdd1.g) from=$&start to=$&stop
+meas tran peak_gate_vout max v(xdut.xcore.xswvout.g) from=$&start to=$&stop
+let node_max = peak_vout
+let node_max = (peak_c1t gt node_max)*peak_c1t + (peak_c1t le node_max)*node_max
+let node_max = (peak_gate_vdd1 gt node_max)*peak_gate_vdd1 + (peak_gate_vdd1 le node_max)*node_max
+let node_max = (peak_gate_vout gt node_max)*peak_gate_vout + (peak_gate_vout le node_max)*node_max
+
 let pin_uw = 1e6*(energy_in - energy_stored)/(stop - start)
-print pin_uw vout_noload
+print pin_uw vout_noload node_max
 .endc
 
 .end

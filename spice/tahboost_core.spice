@@ -17,15 +17,18 @@ xdrv_i2 VIN VSS P2B GATE_I2 driver
 xdrv_vdd1 VIN VSS P1D IN_VDD1 driver
 xdrv_vdd2 VIN VSS P1D IN_VDD2 driver
 
-* ground switches, 50 um: about 6 kOhm at ss, 0.5 V, 0 C
-XSWGND1 C1B GATE_GND1 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=50 L=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-XSWGND2 C2B GATE_GND2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=50 L=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+* ground switches, 200 um: about 1.5 kOhm at ss, 0.5 V, 0 C
+* NMOS leaks three orders less than the lvt PMOS at ff_hot, so the ground switches
+* take the resistance that the PMOS switches cannot afford and only cost gate charge.
+XSWGND1 C1B GATE_GND1 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=40 ad=29.0 as=30.45 pd=211.6 ps=222.18 nrd=0.0007 nrs=0.0007
+XSWGND2 C2B GATE_GND2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=40 ad=29.0 as=30.45 pd=211.6 ps=222.18 nrd=0.0007 nrs=0.0007
 
 * series switches
-* SWi1 is a standard pfet_01v8 because it has 2 VIN of drive and leaks far less at ff_hot
-XSWI1 C1B GATE_I1 C2T C2T sky130_fd_pr__pfet_01v8 W=50 L=0.35 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-* same W and L as M1 of sw_vdd, which sees the same drive of VIN
-XSWI2 C2B GATE_I2 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=160 L=0.5 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.85
+* SWi1 has 2 VIN of drive, 0.9 V at ss_cold, where a standard pfet_01v8 is still
+* near threshold. As lvt at L 1 it is strong there and leaks ten times less than at L 0.5.
+XSWI1 C1B GATE_I1 C2T C2T sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.00175 nrs=0.00175
+* wider than SWvdd: its off current is taken once, where SWvout's costs three times
+XSWI2 C2B GATE_I2 VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.5 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 nrd=0.000583333 nrs=0.000583333
 
 * self-controlled switches
 xswvdd1 VIN C1T VSS IN_VDD1 sw_vdd

@@ -22,7 +22,7 @@ FIGURES = {
         "swing_vdd1", "swing_vdd2", "swing_vout",
     ),
     "startup.sp": ("cycles_to_90", "vout_final", "started", "drift"),
-    "noload.sp": ("pin_uw", "vout_noload"),
+    "noload.sp": ("pin_uw", "vout_noload", "node_max"),
 }
 
 # Measures that a bench expects to find nothing in some runs, as sign-off is told.
@@ -248,6 +248,25 @@ def test_noload_discharging(tmp_path):
     energy_in = (0.55 - 10 * 20e-6) * 20e-6 * 4e-6
     energy_stored = 0.5 * 100e-12 * (1.5**2 - 1.6**2)
     check(figures, pin_uw=1e6 * (energy_in - energy_stored) / 4e-6, vout_noload=1.55)
+
+
+def test_noload_highest_node(tmp_path):
+    # C1T peaks at 1.75 V, over the SWvdd1 gate (1.7 V), the SWvout gate
+    # (1.62 V) and VOUT (1.6 V at the window's start). The 2.5 V spikes lie
+    # before the window.
+    figures = run_bench(tmp_path, "noload.sp", "noload_discharging.spice", **SHORT)
+    check(figures, node_max=1.75)
+
+
+def test_noload_highest_node_last(tmp_path):
+    # the SWvout gate (1.8 V), measured last, over C1T (1.65 V)
+    figures = run_bench(tmp_path, "noload.sp", "noload_gate_peak.spice", **SHORT)
+    check(figures, node_max=1.8)
+
+
+def test_noload_missing_gates(tmp_path):
+    with pytest.raises(BenchError, match=r"xcore\.xsw"):
+        run_bench(tmp_path, "noload.sp", "noload_no_gates.spice", **SHORT)
 
 
 def test_noload_missing_wire(tmp_path):

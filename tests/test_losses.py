@@ -99,8 +99,8 @@ def test_input_load_and_remainder(stand_in):
 
 
 def test_renamed_device_fails(tmp_path):
-    # SWi1 as a pfet_01v8_lvt, before the bench's device list follows
-    with pytest.raises(BenchError, match=r"xswi1\.msky130_fd_pr__pfet_01v8\["):
+    # SWi1 as a standard pfet_01v8, which the bench's device list no longer names
+    with pytest.raises(BenchError, match=r"xswi1\.msky130_fd_pr__pfet_01v8_lvt\["):
         run_bench(tmp_path, "losses.sp", "losses_renamed_swi1.spice", **SHORT)
 
 

@@ -46,7 +46,7 @@ N 520 -310 520 -270 {lab=OUT}
 N 520 -310 600 -310 {lab=OUT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -380 0 0 {name=P1
 W=4
-L=0.35
+L=0.5
 nf=1
 mult=1
 ad=1.16
@@ -76,13 +76,13 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -380 0 0 {name=P2
 W=16
-L=0.35
+L=0.5
 nf=4
 mult=1
 ad=2.32
 as=3.48
-pd=16.32
-ps=24.48
+pd=17.16
+ps=25.74
 nrd=0.00875
 nrs=0.00875
 sa=0 sb=0 sd=0
@@ -96,8 +96,8 @@ nf=4
 mult=1
 ad=2.32
 as=3.48
-pd=16.32
-ps=24.48
+pd=17.16
+ps=25.74
 nrd=0.00875
 nrs=0.00875
 sa=0 sb=0 sd=0
@@ -113,7 +113,8 @@ T {first stage W 4
 light load on the phase generator} 200 -540 0 0 0.25 0.25 {}
 T {second stage W 16
 taper of 4 into the switch gate} 460 -540 0 0 0.25 0.25 {}
-T {L 0.5 on every nfet_01v8_lvt
-the halo raises Vt at minimum length} 200 -130 0 0 0.25 0.25 {}
+T {L 0.5 on every device: the halo raises the NMOS Vt at
+minimum length, and an off pfet_01v8_lvt at ff_hot leaks
+42 nA/um at L 0.35 against 3.3 nA/um at L 0.5} 200 -130 0 0 0.25 0.25 {}
 T {nrd and nrs are set to 0.14/W, the model default.
 The symbol default of 0.29/W about doubles the diffusion resistance.} 200 -70 0 0 0.25 0.25 {}

@@ -49,7 +49,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=M2
 W=20
-L=0.35
+L=0.5
 nf=4
 mult=1
 ad=2.9
@@ -88,7 +88,8 @@ L 0.5 trades ff_hot leakage against gate charge
 body on NODE, which rises over VIN} 700 -380 0 0 0.25 0.25 {}
 T {M2 1/8 of M1: turns M1 off
 in under 100 ns at ss_cold
-supplied from NODE to hold M1 off over VIN} 200 -580 0 0 0.25 0.25 {}
+supplied from NODE to hold M1 off over VIN
+L 0.5, it is off with VIN across in phase 1} 200 -580 0 0 0.25 0.25 {}
 T {M3 W 10, half of M2: pulls G to VSS
 L 0.5 on every nfet_01v8_lvt, the halo
 raises Vt at minimum length} 360 -150 0 0 0.25 0.25 {}

@@ -35,23 +35,23 @@ N 260 -400 260 -330 {lab=C1T}
 N 260 -330 260 -260 {lab=C1T}
 N 200 -330 260 -330 {lab=C1T}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -330 0 0 {name=M1
-W=320
+W=220
 L=0.5
-nf=64
+nf=44
 mult=1
-ad=46.4
-as=47.85
-pd=338.56
-ps=349.14
-nrd=0.0004375
-nrs=0.0004375
+ad=31.9
+as=33.35
+pd=232.76
+ps=243.34
+nrd=0.000636364
+nrs=0.000636364
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=M2
 W=10
-L=0.35
+L=0.5
 nf=2
 mult=1
 ad=1.45
@@ -89,11 +89,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -260 0 0 {name=C1 model=cap_mim_m3_1 W=15.
 C {devices/iopin.sym} 440 -200 1 0 {name=p7 lab=KICK}
 T {0.5 pF kick: the rising SWgnd1 gate lifts G as
 C1T collapses, which cuts the reverse charge from VOUT} 480 -250 0 0 0.25 0.25 {}
-T {W 320 L 0.5, twice the VIN switches:
-every output charge passes M1} 700 -380 0 0 0.25 0.25 {}
+T {W 220 L 0.5: only v(C1) of drive, so wider than the VIN
+switches, but its off current from VOUT costs three times
+its charge at ff_hot, so no wider than vout_min needs.
+L 0.5 is the best sum of leakage and gate charge (doc/sizing.md)} 700 -380 0 0 0.25 0.25 {}
 T {M2 W 10 is enough, its gate drive
-is 2 VIN when M1 turns off} 200 -580 0 0 0.25 0.25 {}
-T {M3 W 40: settles the 1.6 pF gate in
+is 2 VIN when M1 turns off.
+L 0.5 for its leakage in phase 2} 200 -580 0 0 0.25 0.25 {}
+T {M3 W 40: settles the 1.1 pF gate in
 phase 2 with only v(C1) of drive
 body on C2T, isolated p-well over deep n-well
 L 0.5, the halo raises Vt at minimum length} 360 -150 0 0 0.25 0.25 {}

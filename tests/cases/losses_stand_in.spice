@@ -92,7 +92,7 @@ vdrain1 DRAIN1 VSS 0.1
 vdrain2 DRAIN2 VSS 0.2
 xswgnd1 DRAIN1 GATE_GND1 VSS VSS resistor_nfet
 xswgnd2 DRAIN1 ON VSS VSS resistor_nfet
-xswi1 VSS idle_standard_pfet
+xswi1 VSS idle_pfet
 xswi2 DRAIN2 GATE_I2 VSS VSS resistor_pfet
 xswvdd1 VSS sw_vdd_stub
 xswvdd2 VSS sw_vdd_stub

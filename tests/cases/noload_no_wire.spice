@@ -10,6 +10,8 @@ rclk CLK VSS 1meg
 * output falls by 25 mV every cycle
 vout VOUT VSS pwl(0 1.7 8u 1.5)
 
+xcore VSS peak_core vdd1_peak=1.7 vout_peak=1.62
+
 xcout VOUT VSS output_cap
 
 rc1t C1T VSS 1meg

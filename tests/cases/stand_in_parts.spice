@@ -30,3 +30,15 @@ xswvdd1 drive1 vss switch_stub
 xswvdd2 drive2 vss switch_stub
 xswvout drive3 vss switch_stub
 .ends
+
+* gates with a known peak
+* Each gate sits 0.2 V under its peak and reaches it for 100 ns at 5 us. A spike
+* to 2.5 V at 2 us lies before the measuring window.
+.subckt peak_core vss vdd1_peak=1 vout_peak=1
+vearly early vss pulse(0 1 2u 10n 10n 100n 100u)
+vlate late vss pulse(0 1 5u 10n 10n 100n 100u)
+bdrive1 drive1 vss v = {vdd1_peak} - 0.2 + 0.2*v(late) + (2.5 - {vdd1_peak} + 0.2)*v(early)
+bdrive3 drive3 vss v = {vout_peak} - 0.2 + 0.2*v(late) + (2.5 - {vout_peak} + 0.2)*v(early)
+xswvdd1 drive1 vss switch_stub
+xswvout drive3 vss switch_stub
+.ends
