@@ -2,7 +2,7 @@
 
 The switches are sized at ss_cold (ss, VIN 0.5 V, 0 C) with the gate voltage each one really sees, and their length is chosen on the trade between gate charge, paid at every corner, and leakage, paid at ff_hot. `doc/switches.md` has the on-resistance and off current of the present sizes at both corners. Every figure below is from the schematic.
 
-## Attempt 1: lvt PMOS at L 0.5 um (present design)
+## Attempt 1: lvt PMOS at L 0.5 um
 
 SWvdd1, SWvdd2 and SWi2 are pfet_01v8_lvt 160/0.5, SWvout 320/0.5, SWi1 a pfet_01v8 50/0.35, and the ground switches nfet_01v8_lvt 50/0.5. This puts the VIN-driven switches near 6 to 7 kOhm at ss_cold, close to the 5 kOhm of the specification's budget. The weak-inversion saturation of a 15 kOhm switch (about 2.3 uA against the more than 4 uA that each phase needs) ruled out the 15 kOhm of the first plan.
 
@@ -32,3 +32,61 @@ The gate charge grew about six times and cost 11 points at tt, while ff_hot did 
 ## efficiency_light at ff_hot
 
 The plan's analysis puts this row (50 % at 0.2 uA and 25 kHz) out of reach at ff_hot, at about 40 % at best. The present design reaches 4.3 % there (schematic, `signoff run signoff/tahboost.toml`), with the output at 0.99 V and 32.7 pC a cycle flowing back from VOUT, which matches the 2.2 uA off current of SWvout at ff_hot over a 20 us phase. At tt the row gives 66.1 % and at ss_cold 74.9 %. The row stands in `signoff/pending` until three recorded attempts show it either met or out of reach.
+
+## Attempt 3: every PMOS at L 0.5 um or longer, resistance moved to the NMOS switches
+
+This attempt is aimed at efficiency and efficiency_light at ff_hot without losing vout_min at ss_cold. It starts from four changes that the first cut needed anyway. SWi1 becomes a pfet_01v8_lvt (design review finding 8), and every pfet_01v8_lvt outside the power switches (the six drivers, M2 of sw_vdd and M2 of sw_vout) goes from L 0.35 um to 0.5 um (finding 13). With only those changes (SWi1 at 20/1) the converter gives 1.082 V at ss_cold and 0.5 V, and 44.9 % at ff_hot and 0.55 V.
+
+Single 10 um pfet_01v8_lvt devices set the length of each PMOS switch. The figures below are operating points of a throwaway deck that is not kept in the project, with 150 mV across and 0.45 V of drive at ss, 0 C (the drive that SWvout sees), and with the gate on the source and 0.85 V across at ff, 70 C.
+
+| L (um) | on at ss_cold (nA) | off at ff_hot (nA) | on / off | gate area per nA on (um^2) |
+|---|---|---|---|---|
+| 0.35 | 1059 | 590 | 1.8 | 0.0033 |
+| 0.5 | 168 | 42.4 | 4.0 | 0.030 |
+| 0.75 | 66 | 8.7 | 7.5 | 0.11 |
+| 1.0 | 43 | 4.2 | 10.3 | 0.23 |
+| two of 20/0.5 in series | 146 | 21.7 | 6.7 | 0.14 |
+
+Going from L 0.5 to 1 um cuts the off current for a given on current 2.6 times, but costs 7.7 times the gate area. The SWvout gate charge is drawn from VOUT in phase 1 and returned to C2T, so it leaves the output like leakage does. The SWvdd1 gate charge is drawn from C1T. For every PMOS switch the sum of the two is least near L 0.5 um, and the runs below bear that out. SWi1 has 2 VIN of drive, so it takes L 1 um at little cost.
+
+Each variant below is the converter bench on the schematic at ss_cold with VIN 0.5 V (vout_min) and at ff_hot with VIN 0.55 V (efficiency), both at 2 uA and 250 kHz (`signoff sim signoff/tahboost.toml converter --corner ss_cold --at vdd=0.5` and `--corner ff_hot --at vdd=0.55`, on a copy of the netlists with the sizes changed). Widths are in um at L 0.5 um unless an L is given. Base is the start of this attempt with SWi1 at 40/1 and the ground switches at 150 um.
+
+| variant | Vout at ss_cold, 0.5 V (V) | efficiency at ff_hot (%) |
+|---|---|---|
+| SWi1 20/1, ground switches 50, rest as attempt 1 | 1.082 | 44.9 |
+| base: SWi1 40/1, ground switches 150 | 1.178 | 44.0 |
+| base, SWvout 240 | 1.154 | 47.1 |
+| base, SWvdd 120 | 1.145 | 45.8 |
+| base, SWi2 120 | 1.143 | 44.9 |
+| base, ground switches 300 | 1.184 | 43.6 |
+| base, SWi1 80/1 | 1.188 | 44.1 |
+| base, M3 of sw_vout 120 | 1.173 | 42.8 |
+| base, drivers twice as wide | 1.171 | 43.1 |
+| base, kick capacitor 0.2 pF | 1.182 | 41.8 |
+| base, kick capacitor 1 pF | 1.172 | 44.9 |
+| base, SWvout 480/0.6 | 1.145 | 47.2 |
+| base, SWvout 800/0.75 | 1.137 | 44.4 |
+| base, SWvout 800/0.75, M3 120, kick 1.5 pF | 1.103 | 46.8 |
+| base, SWvout 1200/1, M3 120 | 1.117 | 39.7 |
+| ground 300, SWi1 80/1, SWvout 240, SWvdd 140 | 1.168 | 46.3 |
+| ground 300, SWi1 80/1, SWvout 200 | 1.164 | 47.0 |
+| ground 200, SWi1 80/1, SWvout 260 | 1.182 | 45.6 |
+| the same, SWvout 220 | 1.169 | 47.0 |
+| the same, SWvdd 130 | 1.162 | 46.7 |
+| the same, SWi2 130 | 1.154 | 46.0 |
+| the same, ground 300 | 1.186 | 45.0 |
+| the same, SWi2 200, SWvout 200 | 1.173 | 47.2 |
+| the same, SWi2 240, SWvout 180 | 1.170 | 47.5 |
+| **ground 200, SWi1 80/1, SWi2 240, SWvout 220 (kept)** | **1.189** | **46.1** |
+
+The NMOS ground switches and SWi1 buy Vout at ss_cold for gate charge alone, since they leak three orders of magnitude less than the lvt PMOS. Of the lvt PMOS switches, SWvout gives the most efficiency at ff_hot for each millivolt of Vout at ss_cold, because its off current from VOUT must be delivered again through the whole stack. SWi2 gives the least, so it is made wider. The front runs out near 1.17 V and 47.5 %. We keep a design with 39 mV over vout_min instead, because the mismatch samples of the start-up row at ss_cold must all settle above 1.15 V and the extracted core adds wiring capacitance.
+
+The kept sizes, from `signoff sim signoff/tahboost.toml converter` and `startup` at each corner on the schematic (the phase generator as in attempt 1):
+
+| corner | Vout at 0.55 V, 2 uA (V) | Vout at 0.5 V, 2 uA (V) | efficiency at 0.55 V, 2 uA (%) | efficiency at 0.2 uA, 25 kHz (%) | start-up (cycles) |
+|---|---|---|---|---|---|
+| tt | 1.468 | 1.320 | 71.8 | 69.1 | 24.6 |
+| ss_cold | 1.438 | 1.189 | 71.3 | 72.1 | 47.0 (10 samples 46.9 to 48.0, Vout 1.171 to 1.185) |
+| ff_hot | 1.400 | 1.259 | 46.1 | 10.0 | 19.5 |
+
+`doc/losses.md` has the loss table of these sizes. At ff_hot and 2 uA the switches' off current takes 22 % of the input (SWvout 8.1 %, SWvdd1 6.3 %, SWi2 4.5 %, SWvdd2 2.1 %, SWi1 1.0 %). Reaching 55 % would need the input 3.8 pJ a cycle lower, against 5.3 pJ of leakage, which no width or length above can remove without losing vout_min. At 0.2 uA and 25 kHz leakage and the charge it costs take most of the input, and the best of all variants is 12.6 %. Both rows stay in `signoff/pending` with this attempt as the third.

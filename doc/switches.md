@@ -8,22 +8,22 @@ SWvout is driven with VIN less 80 mV, the loaded voltage on C1.
 
 | switch | on-resistance (kOhm) | off current (nA) |
 |---|---|---|
-| SWgnd1 | 5.98563 | 0.00352421 |
-| SWgnd2 | 5.98567 | 0.00260075 |
-| SWvdd1 | 6.60693 | 0.0430554 |
-| SWvdd2 | 6.6071 | 0.00449507 |
-| SWi1 | 22.2071 | 0.00050005 |
-| SWi2 | 7.2252 | 0.0263777 |
-| SWvout | 24.0358 | 0.0840531 |
+| SWgnd1 | 1.49382 | 0.0111194 |
+| SWgnd2 | 1.49383 | 0.00892186 |
+| SWvdd1 | 6.60687 | 0.0430561 |
+| SWvdd2 | 6.60699 | 0.0258094 |
+| SWi1 | 0.687835 | 0.00228079 |
+| SWi2 | 4.8147 | 0.0393442 |
+| SWvout | 34.9723 | 0.0590163 |
 
 ## ff_hot (`signoff sim signoff/tahboost.toml switches --corner ff_hot`)
 
 | switch | on-resistance (kOhm) | off current (nA) |
 |---|---|---|
-| SWgnd1 | 0.381305 | 0.789038 |
-| SWgnd2 | 0.386419 | 0.660333 |
-| SWvdd1 | 0.227721 | 1089.96 |
-| SWvdd2 | 0.233579 | 224.052 |
-| SWi1 | 0.503073 | 0.000949129 |
-| SWi2 | 0.234563 | 707.06 |
-| SWvout | 0.173495 | 2178.61 |
+| SWgnd1 | 0.0953927 | 3.06988 |
+| SWgnd2 | 0.0958573 | 2.57033 |
+| SWvdd1 | 0.227165 | 1089.96 |
+| SWvdd2 | 0.231207 | 662.046 |
+| SWi1 | 0.287622 | 39.029 |
+| SWi2 | 0.155826 | 1060.08 |
+| SWvout | 0.251428 | 1498.48 |
