@@ -29,8 +29,8 @@ Findings on the plan
        really sees. Rout is budgeted with the two-phase expression, not the
        sum of the slow and fast limits.
      - rows ``vout_min`` and ``function`` at ss_cold; the switches bench.
-       Open: the first cut still collapses at ss_cold (see
-       ``doc/failures/ss-cold-collapse.md``).
+       The first cut collapsed at ss_cold (``doc/failures/ss-cold-collapse.md``),
+       which finding 12 mends.
    * - 2
      - PMOS leakage at ff_hot against light-load efficiency (VIN 0.6 V,
        0.2 uA, 25 kHz). The lvt PMOS threshold moves about 0.35 V from
@@ -108,7 +108,7 @@ Cases from a second reading
        budget gives, not 15 kOhm. The leakage budget at ff_hot grows with
        that and is measured by the switches bench and the efficiency rows.
      - rows ``vout_min`` and ``efficiency`` at ss_cold and ff_hot; the
-       switches bench. Open at ss_cold.
+       switches bench.
    * - 9
      - A start-up run passes when the converter settles at a collapsed
        output. A weak mismatch sample settles near 0.15 V, where the load
@@ -154,3 +154,85 @@ Findings from the first transistor cut
        that gate by about 0.13 V as phase 1 starts. In the schematic run at
        tt the reverse charge fell from 3.2 pC to 0.6 pC a cycle.
      - ``qrev_pc`` in the converter bench.
+
+Findings from the review of the first cut
+-----------------------------------------
+
+The first cut was read as netlists and as waveforms of its last cycle at tt,
+ss_cold and ff_hot, and single devices were run again at their operating
+points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - SWi1 as a standard pfet_01v8 collapses the output at ss_cold (VIN
+       0.5 V, 2 uA). With 0.9 V of drive it is near its threshold (122 kOhm
+       for 10 um at L 0.35 um), C1T reaches only 0.94 V in phase 2, and M3 of
+       sw_vout has no drive left for the SWvout gate. The output settles at
+       0.60 V.
+     - serious
+     - SWi1 is a pfet_01v8_lvt 80/1. With 2 VIN of drive it measures 0.69 kOhm
+       at ss_cold, and at L 1 um it leaks ten times less than at 0.5 um.
+     - rows ``vout_min``, ``startup`` and ``startup_mismatch`` at ss_cold;
+       ``doc/sizing.md`` attempt 3.
+   * - 13
+     - The lvt PMOS window between ss_cold and ff_hot is narrow. The ratio of
+       on current at ss_cold to off current at ff_hot does not depend on width
+       and is 4 at L 0.5 um with the 0.45 V that SWvout sees. At ff_hot and
+       2 uA SWvout, SWvdd1 and SWi2 leak 2.2, 1.1 and 0.7 uA, and the first
+       cut reached 33 % against 55 %.
+     - serious
+     - A loss table at each corner (``make losses``, ``doc/losses.md``) splits
+       the input by device. Each switch got its own width and length from it
+       (``doc/sizing.md`` attempt 3): resistance moves to the NMOS ground
+       switches and SWi1, SWvout is kept narrow, and every PMOS switch stays
+       at L 0.5 um, where leakage and gate charge sum least. Efficiency at
+       ff_hot reaches 46 %. The row stays pending after three attempts, with
+       the loss table as its analysis.
+     - rows ``efficiency``, ``efficiency_typ`` and ``efficiency_light``; the
+       loss table; the switches bench.
+   * - 14
+     - The phase generator's supply current at ff_hot was not known. Slow RC
+       ramps into NOR inputs draw crowbar current, and its lvt PMOS leak.
+       Against 0.28 uW of output at 0.2 uA and 25 kHz, half a microwatt would
+       cap efficiency_light near 35 % alone.
+     - moderate
+     - The phase generator has its own bench, which prints its supply
+       current at 25 and 250 kHz, and the loss table shows it as a line.
+     - the nog bench at every corner; ``doc/losses.md``.
+   * - 15
+     - No run checked the dead time at ss_cold, where the design-time figure
+       was 185 to 196 ns against 200 ns, and ngspice drops the temperature
+       coefficient of res_xhigh_po, so the delay across temperature was not a
+       simulation result.
+     - moderate
+     - The nog bench prints both dead times and the P1D delay with the six
+       drivers as load, and the converter bench prints the dead times that the
+       core sees against its slowest switch turn-off. Rows of the project's
+       own hold them.
+     - the project's rows ``dead_time`` and ``dead_time_margin``.
+   * - 16
+     - VIN 0.6 V at tt with no load takes VOUT to 1.77 V and the SWvdd1 gate
+       to 1.80 V, the rating of the 1.8 V devices.
+     - moderate
+     - No circuit change. The no-load bench prints the highest node voltage
+       (``node_max``), and the README gives the input range with it.
+     - ``signoff sim signoff/tahboost.toml noload --corner tt --at vdd=0.6``
+       and the same at ff_hot.
+   * - 17
+     - The drivers and gate control leak through short lvt PMOS at ff_hot.
+       Their pfet_01v8_lvt had L 0.35 um, which leaks 42 nA per um with
+       0.55 V across, against 3.3 nA at 0.5 um, and about 100 um of them is
+       off at any time.
+     - serious
+     - Every pfet_01v8_lvt outside the power switches takes L of at least
+       0.5 um, in the drivers, sw_vdd, sw_vout and the phase generator.
+     - rows ``efficiency`` and ``efficiency_light`` at ff_hot; the gate-drive
+       lines of the loss table.

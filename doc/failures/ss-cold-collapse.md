@@ -13,4 +13,8 @@ With the phases fed from timed sources (100 ns dead time) the same collapse happ
 3. The VIN switches (6.6 kOhm) and the ground switches (6 kOhm) are close to the budget, but the four in series with the two above leave the output impedance well past the 175 kOhm that the Vout row allows.
 
 ## Fix
-Not made yet. Widening SWvout and SWi1 about four times at L 0.5 um would meet the resistance budget, but multiplies their leakage at ff_hot, where the efficiency is already below its row. The corner work has to settle this trade with the rows vout_min, efficiency and efficiency_light side by side. Until then vout_min, startup and startup_mismatch stand in signoff/pending.
+1. SWi1 became a pfet_01v8_lvt 80/1. With 2 VIN of drive it measures 0.69 kOhm at ss_cold, and at L 1 um it leaks ten times less than at 0.5 um, so its width costs little at ff_hot.
+2. The ground switches went from 50 to 200 um (1.5 kOhm at ss_cold). They are NMOS and leak three orders of magnitude less than the lvt PMOS, so they take the resistance that the PMOS switches cannot afford. C1 and C2 are then charged fully in phase 1, which gives SWvout more drive in phase 2, because its source-gate voltage is the voltage on C1.
+3. SWi2 went to 240 um. SWvout went down to 220 um, because its off current costs most at ff_hot.
+
+The converter then gives 1.189 V at ss_cold and 0.5 V, and starts in 47 cycles there, in all ten mismatch samples (schematic, `signoff sim signoff/tahboost.toml converter --corner ss_cold --at vdd=0.5` and `signoff sim signoff/tahboost.toml startup --corner ss_cold`). `doc/sizing.md` records the runs that chose these sizes.
