@@ -9,7 +9,7 @@ At ff, 70 C with VIN 0.55 V, 2 uA and 250 kHz the first cut reached 33.4 % again
 3. The off current of SWvout flows from VOUT back into C1 in phase 1, so each coulomb of it has to be delivered again through the whole stack, at three times its charge from VIN. SWvdd1 leaks from C1T to VIN in phase 2 and empties C1 and C2 together.
 
 ## Fix
-1. Every pfet_01v8_lvt outside the power switches now has L 0.5 um. This alone took efficiency at ff_hot from 33.4 % to 44.9 % (with SWi1 as in the fix of `ss-cold-collapse.md`).
+1. Every pfet_01v8_lvt outside the power switches now has L 0.5 um. Together with SWi1 as a pfet_01v8_lvt 20/1, this took efficiency at ff_hot from 33.4 % to 44.9 %.
 2. The loss table (`make losses`, `doc/losses.md`) splits the input energy of each cycle by device, so each switch's leakage, conduction and gate drive can be weighed at every corner.
 3. Resistance was moved to the NMOS ground switches and to SWi1, which do not leak, and SWvout was made narrower, because its leakage costs most (`doc/sizing.md`, attempt 3). Efficiency at ff_hot is now 46.1 %, and 10.0 % at 0.2 uA and 25 kHz.
 
