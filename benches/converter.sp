@@ -34,7 +34,7 @@ bload load 0 i={iload}*min(max(v(load), 0)/0.2, 1)
 .control
 set num_threads=1
 save v(vin) i(vpin) v(vout) i(vload) @c.xdut.xcout.c1[i] @c.xdut.cwire_vout[i]
-+ v(xdut.p2b) v(xdut.c2t) v(xdut.xcore.xswvdd1.g) v(xdut.xcore.xswvdd2.g) v(xdut.xcore.xswvout.g)
++ v(xdut.p2b) v(xdut.c2t) v(xdut.xcore.gate_vdd1) v(xdut.xcore.gate_vdd2) v(xdut.xcore.gate_vout)
 run
 
 let period = 1/fclk
@@ -59,10 +59,10 @@ meas tran vout_average avg v(vout) from=$&start to=$&stop
 meas tran ripple pp v(vout) from=$&last to=$&stop
 
 * gate swings over the last cycle
-meas tran swing_vdd1 pp v(xdut.xcore.xswvdd1.g) from=$&last to=$&stop
-meas tran swing_vdd2 pp v(xdut.xcore.xswvdd2.g) from=$&last to=$&stop
-meas tran swing_vout pp v(xdut.xcore.xswvout.g) from=$&last to=$&stop
-meas tran gate_low min v(xdut.xcore.xswvout.g) from=$&last to=$&stop
+meas tran swing_vdd1 pp v(xdut.xcore.gate_vdd1) from=$&last to=$&stop
+meas tran swing_vdd2 pp v(xdut.xcore.gate_vdd2) from=$&last to=$&stop
+meas tran swing_vout pp v(xdut.xcore.gate_vout) from=$&last to=$&stop
+meas tran gate_low min v(xdut.xcore.gate_vout) from=$&last to=$&stop
 
 * SWvout gate settling in phase 2: from P2B falling to within 10 % of its swing
 * A converter that has stopped has no such edges. Both measures then keep the
@@ -71,7 +71,7 @@ let gate_level = gate_low + 0.1*swing_vout
 let phase2_start = last
 let gate_settled = stop
 meas tran phase2_start when v(xdut.p2b)=$&half fall=1 from=$&last
-meas tran gate_settled when v(xdut.xcore.xswvout.g)=$&gate_level fall=1 from=$&phase2_start
+meas tran gate_settled when v(xdut.xcore.gate_vout)=$&gate_level fall=1 from=$&phase2_start
 
 let efficiency_pct = 100*energy_load/(energy_in - energy_stored)
 let ripple_mv = 1e3*ripple

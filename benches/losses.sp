@@ -60,7 +60,7 @@ set groups = ( sw_gnd1 sw_gnd2 sw_vdd1 sw_vdd2 sw_i1 sw_i2 sw_vout
 save v(vin) i(vpin) v(vout) i(vload) @c.xdut.xcout.c1[i] @c.xdut.cwire_vout[i]
 + v(clk) v(xdut.p1) v(xdut.p1d) v(xdut.p2b) v(xdut.c1b) v(xdut.c2b) v(xdut.c2t)
 + @c.xdut.cbottom1[i] @c.xdut.cbottom2[i]
-+ v(xdut.xcore.xswvout.g) v(xdut.xcore.gate_gnd1) @c.xdut.xcore.xswvout.xc1.c1[i]
++ v(xdut.xcore.gate_vout) v(xdut.xcore.gate_gnd1) @c.xdut.xcore.xswvout.xc1.c1[i]
 let odd = 1
 foreach word $devices
   if odd eq 0
@@ -143,7 +143,7 @@ let power_vout_on = power_sw_vout*phase2
 let power_vout_off = power_sw_vout*(1 - phase2 - reverse)
 
 * kick capacitor of the SWvout gate
-let power_kick = (v(xdut.xcore.xswvout.g) - v(xdut.xcore.gate_gnd1))*@c.xdut.xcore.xswvout.xc1.c1[i]
+let power_kick = (v(xdut.xcore.gate_vout) - v(xdut.xcore.gate_gnd1))*@c.xdut.xcore.xswvout.xc1.c1[i]
 let power_gate_vout = power_gate_vout + power_kick
 
 * input, load and output capacitor

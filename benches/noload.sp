@@ -25,7 +25,7 @@ xdut vin vout 0 clk tahboost
 .control
 set num_threads=1
 save v(vin) i(vpin) v(vout) @c.xdut.xcout.c1[i] @c.xdut.cwire_vout[i]
-+ v(xdut.c1t) v(xdut.xcore.xswvdd1.g) v(xdut.xcore.xswvout.g)
++ v(xdut.c1t) v(xdut.xcore.gate_vdd1) v(xdut.xcore.gate_vout)
 run
 
 let period = 1/fclk
@@ -44,8 +44,8 @@ meas tran vout_noload avg v(vout) from=$&start to=$&stop
 * SWvout gate above VOUT.
 meas tran peak_vout max v(vout) from=$&start to=$&stop
 meas tran peak_c1t max v(xdut.c1t) from=$&start to=$&stop
-meas tran peak_gate_vdd1 max v(xdut.xcore.xswvdd1.g) from=$&start to=$&stop
-meas tran peak_gate_vout max v(xdut.xcore.xswvout.g) from=$&start to=$&stop
+meas tran peak_gate_vdd1 max v(xdut.xcore.gate_vdd1) from=$&start to=$&stop
+meas tran peak_gate_vout max v(xdut.xcore.gate_vout) from=$&start to=$&stop
 let node_max = peak_vout
 let node_max = (peak_c1t gt node_max)*peak_c1t + (peak_c1t le node_max)*node_max
 let node_max = (peak_gate_vdd1 gt node_max)*peak_gate_vdd1 + (peak_gate_vdd1 le node_max)*node_max

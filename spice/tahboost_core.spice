@@ -31,10 +31,12 @@ XSWI1 C1B GATE_I1 C2T C2T sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=16 ad=11.6 as=
 XSWI2 C2B GATE_I2 VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.5 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 nrd=0.000583333 nrs=0.000583333
 
 * self-controlled switches
-xswvdd1 VIN C1T VSS IN_VDD1 sw_vdd
-xswvdd2 VIN C2T VSS IN_VDD2 sw_vdd
+* Their gates are named at this level, so that they keep these names in the flat
+* extraction of the core, where the benches probe them.
+xswvdd1 VIN C1T VSS IN_VDD1 GATE_VDD1 sw_vdd
+xswvdd2 VIN C2T VSS IN_VDD2 GATE_VDD2 sw_vdd
 * the ground-switch gate kicks the SWvout gate up as phase 1 starts
-xswvout C1T VOUT C2T GATE_GND1 sw_vout
+xswvout C1T VOUT C2T GATE_GND1 GATE_VOUT sw_vout
 
 * wire loads
 cwire_gate_gnd1 GATE_GND1 VSS 20f

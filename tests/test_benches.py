@@ -265,7 +265,7 @@ def test_noload_highest_node_last(tmp_path):
 
 
 def test_noload_missing_gates(tmp_path):
-    with pytest.raises(BenchError, match=r"xcore\.xsw"):
+    with pytest.raises(BenchError, match=r"xcore\.gate_vdd1"):
         run_bench(tmp_path, "noload.sp", "noload_no_gates.spice", **SHORT)
 
 

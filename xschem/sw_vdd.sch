@@ -82,7 +82,7 @@ C {devices/iopin.sym} 660 -180 0 0 {name=p2 lab=NODE}
 C {devices/iopin.sym} 220 -160 0 1 {name=p3 lab=VSS}
 C {devices/ipin.sym} 200 -330 0 0 {name=p4 lab=IN}
 C {devices/lab_pin.sym} 320 -480 0 0 {name=p5 lab=NODE}
-C {devices/lab_pin.sym} 440 -330 0 0 {name=p6 lab=G}
+C {devices/opin.sym} 440 -330 0 0 {name=p6 lab=G}
 T {W 160 L 0.5: about 7 kOhm at ss, 0.5 V, 0 C
 L 0.5 trades ff_hot leakage against gate charge
 body on NODE, which rises over VIN} 700 -380 0 0 0.25 0.25 {}

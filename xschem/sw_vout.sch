@@ -84,7 +84,7 @@ C {devices/iopin.sym} 660 -180 0 0 {name=p2 lab=VOUT}
 C {devices/iopin.sym} 220 -160 0 1 {name=p3 lab=C2T}
 C {devices/lab_pin.sym} 500 -480 0 0 {name=p4 lab=C1T}
 C {devices/lab_pin.sym} 320 -480 0 0 {name=p5 lab=VOUT}
-C {devices/lab_pin.sym} 440 -330 0 0 {name=p6 lab=G}
+C {devices/opin.sym} 440 -330 0 0 {name=p6 lab=G}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -260 0 0 {name=C1 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
 C {devices/iopin.sym} 440 -200 1 0 {name=p7 lab=KICK}
 T {0.5 pF kick: the rising SWgnd1 gate lifts G as

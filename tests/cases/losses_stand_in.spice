@@ -43,7 +43,7 @@ xm2 vss idle_pfet
 xm3 vss idle_nfet
 .ends
 
-.subckt sw_vout_stub vss kick
+.subckt sw_vout_stub vss kick g
 xm1 vss idle_pfet
 xm2 vss idle_pfet
 xm3 vss idle_nfet
@@ -96,7 +96,7 @@ xswi1 VSS idle_pfet
 xswi2 DRAIN2 GATE_I2 VSS VSS resistor_pfet
 xswvdd1 VSS sw_vdd_stub
 xswvdd2 VSS sw_vdd_stub
-xswvout VSS ON sw_vout_stub
+xswvout VSS ON GATE_VOUT sw_vout_stub
 xdrv_gnd1 VSS driver_stub
 xdrv_gnd2 VSS driver_stub
 xdrv_i1 VSS DRAIN1 ON drive_i1_stub

@@ -1,10 +1,5 @@
 * Parts shared by the stand-ins, for a 1 MHz clock
 
-* switch whose gate is the inner node g
-.subckt switch_stub drive vss
-egate g vss drive vss 1
-.ends
-
 * output capacitor, with the inner name c1 of the kit's MiM capacitor
 .subckt output_cap top bottom
 c1 top bottom 60p
@@ -22,13 +17,10 @@ vslow slow vss pulse(0 1 80n 100n 40n 420n 1u)
 vbounce bounce vss pulse(0 0.2 130n 10n 10n 1n 1u)
 bselect select vss v = time < {slow_from} ? 0 : (time < {slow_until} ? 1 : 0)
 
-bdrive1 drive1 vss v = (1.2 + 0.2*v(select))*v(square)
-bdrive2 drive2 vss v = 0.2 + (0.9 + 0.1*v(select))*v(square)
-bdrive3 drive3 vss v = v(select) > 0.5 ? 1.5 - 0.7*v(slow) : 1.5 - 0.5*(v(fast) - v(bounce))
+bgate_vdd1 gate_vdd1 vss v = (1.2 + 0.2*v(select))*v(square)
+bgate_vdd2 gate_vdd2 vss v = 0.2 + (0.9 + 0.1*v(select))*v(square)
+bgate_vout gate_vout vss v = v(select) > 0.5 ? 1.5 - 0.7*v(slow) : 1.5 - 0.5*(v(fast) - v(bounce))
 
-xswvdd1 drive1 vss switch_stub
-xswvdd2 drive2 vss switch_stub
-xswvout drive3 vss switch_stub
 .ends
 
 * gates with a known peak
@@ -37,8 +29,6 @@ xswvout drive3 vss switch_stub
 .subckt peak_core vss vdd1_peak=1 vout_peak=1
 vearly early vss pulse(0 1 2u 10n 10n 100n 100u)
 vlate late vss pulse(0 1 5u 10n 10n 100n 100u)
-bdrive1 drive1 vss v = {vdd1_peak} - 0.2 + 0.2*v(late) + (2.5 - {vdd1_peak} + 0.2)*v(early)
-bdrive3 drive3 vss v = {vout_peak} - 0.2 + 0.2*v(late) + (2.5 - {vout_peak} + 0.2)*v(early)
-xswvdd1 drive1 vss switch_stub
-xswvout drive3 vss switch_stub
+bgate_vdd1 gate_vdd1 vss v = {vdd1_peak} - 0.2 + 0.2*v(late) + (2.5 - {vdd1_peak} + 0.2)*v(early)
+bgate_vout gate_vout vss v = {vout_peak} - 0.2 + 0.2*v(late) + (2.5 - {vout_peak} + 0.2)*v(early)
 .ends
