@@ -4,8 +4,11 @@ XSCHEM_CELLS := sw_vdd sw_vout driver tahboost_nog
 NETLISTS := $(XSCHEM_CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
+PYTHON_KLAYOUT ?= $(PYTHON_EXE)
+SIGNOFF_FLAGS ?=
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist sim-typ start noload switches summary test clean
+.PHONY: all netlist layout-gds layout layout-png sim-typ start noload switches summary test clean
 
 all: netlist
 
@@ -15,6 +18,21 @@ build/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*" >&2; rm -f $@; exit 1; }
+
+# Magic reports a Tcl error and still exits 0, so a layout that was not written
+# counts as a failed script.
+layout-gds:
+	@mkdir -p build
+	rm -f build/tahboost_core.gds
+	$(MAGIC) layout/tahboost_core.tcl < /dev/null > build/tahboost_core.magic.log 2>&1 || { tail -5 build/tahboost_core.magic.log >&2; exit 1; }
+	@test -s build/tahboost_core.gds || { grep -i error build/tahboost_core.magic.log >&2; echo "build/tahboost_core.gds: not written" >&2; exit 1; }
+
+layout: netlist layout-gds
+	signoff run signoff/tahboost_core.toml $(SIGNOFF_FLAGS)
+
+# picture of the drawn core for doc/, committed
+layout-png: layout-gds
+	$(PYTHON_KLAYOUT) scripts/layout_png.py
 
 # whole converter at tt, 0.55 V, 2 uA, 250 kHz
 sim-typ: netlist
@@ -45,9 +63,10 @@ switches: netlist
 summary:
 	$(PYTHON) scripts/summary.py
 
-test: netlist
+test: netlist layout-gds
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/tahboost.toml
+	signoff run signoff/tahboost_core.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

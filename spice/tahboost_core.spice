@@ -33,12 +33,4 @@ xswvdd2 VIN C2T VSS IN_VDD2 sw_vdd
 * the ground-switch gate kicks the SWvout gate up as phase 1 starts
 xswvout C1T VOUT C2T GATE_GND1 sw_vout
 
-* wire loads
-cwire_gate_gnd1 GATE_GND1 VSS 20f
-cwire_gate_gnd2 GATE_GND2 VSS 20f
-cwire_gate_i1 GATE_I1 VSS 20f
-cwire_gate_i2 GATE_I2 VSS 20f
-cwire_in_vdd1 IN_VDD1 VSS 10f
-cwire_in_vdd2 IN_VDD2 VSS 10f
-
 .ends
