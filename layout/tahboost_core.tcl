@@ -2,19 +2,19 @@
 
 # Device sizes: kind, W and L in um, nf (W is the total over the fingers)
 set size {
-    swvout_m1   {pfet_01v8_lvt 320 0.5  64}
-    swvout_m2   {pfet_01v8_lvt  10 0.35  2}
+    swvout_m1   {pfet_01v8_lvt 220 0.5  44}
+    swvout_m2   {pfet_01v8_lvt  10 0.5   2}
     swvout_m3   {nfet_01v8_lvt  40 0.5   8}
     swvdd_m1    {pfet_01v8_lvt 160 0.5  32}
-    swvdd_m2    {pfet_01v8_lvt  20 0.35  4}
+    swvdd_m2    {pfet_01v8_lvt  20 0.5   4}
     swvdd_m3    {nfet_01v8_lvt  10 0.5   2}
-    swi1        {pfet_01v8      50 0.35 10}
-    swi2        {pfet_01v8_lvt 160 0.5  32}
-    swgnd1      {nfet_01v8_lvt  50 0.5  10}
-    swgnd2      {nfet_01v8_lvt  50 0.5  10}
-    driver_p1   {pfet_01v8_lvt   4 0.35  1}
+    swi1        {pfet_01v8_lvt  80 1    16}
+    swi2        {pfet_01v8_lvt 240 0.5  48}
+    swgnd1      {nfet_01v8_lvt 200 0.5  40}
+    swgnd2      {nfet_01v8_lvt 200 0.5  40}
+    driver_p1   {pfet_01v8_lvt   4 0.5   1}
     driver_n1   {nfet_01v8_lvt   4 0.5   1}
-    driver_p2   {pfet_01v8_lvt  16 0.35  4}
+    driver_p2   {pfet_01v8_lvt  16 0.5   4}
     driver_n2   {nfet_01v8_lvt  16 0.5   4}
 }
 set kick_cap {15.7 15.7}
