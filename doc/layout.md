@@ -41,29 +41,22 @@ M3 of sw_vout sits in a p-well over deep n-well. Its guard ring taps the p-well 
 
 ## Sign-off
 
-From `signoff run signoff/tahboost_core.toml -j 2` on today's sizes (extracted layout):
+From `make layout` (`signoff run signoff/tahboost_core.toml -j 2`) on the sizes in the script (extracted layout):
 
 | check | result |
 |---|---|
 | drc | PASS, no error in the KLayout deck or in Magic's full rules (antenna and density rules not run) |
 | lvs | PASS |
-| pex | PASS, 963 fF of wiring capacitance (tahboost_core.wiring_fF) |
+| pex | PASS, capacitance only |
+| spec | PASS, vout_min on the extracted core at tt, ss_cold and ff_hot |
 | faults | PASS, joined_nwell caught by lvs ("the ports C1T and C2T are shorted") |
-| spec | ERROR, vout_min gave no value (below) |
 
-The core's area is 11,432 um2 (tahboost_core.area_um2), in a bounding box of 225 um by 51 um.
+The core's area is 14,071 um2 (tahboost_core.area_um2).
 
 The fault `tests/faults/joined_nwell.patch` paints one n-well across SWvdd1 M2 and SWvdd2 M1 in a copy of the script, and signoff redraws it with `make layout-gds`.
 
 ## Simulating the extraction
 
-The extracted core is one flat subcircuit, and signoff names its inner nets after the schematic with the hierarchy flattened (the gate of SWvdd1 is `xswvdd1_g` inside tahboost_core). Signoff renames probes only below an instance that the deck itself makes, and the converter bench reaches the core as `xdut.xcore`. Its probes of the three switch gates (`v(xdut.xcore.xswvdd1.g)` and the like) therefore find no vector, and every row of that bench gives no value on the extracted core. The switches bench, which makes `xcore` itself and probes only ports, runs on the extraction.
+The extracted core is one flat subcircuit, and signoff names its inner nets after the schematic with the hierarchy flattened (a net n inside x1 becomes x1_n). Signoff renames probes only below an instance that the deck itself makes, and the benches reach the core as `xdut.xcore`. The gates that the benches probe are therefore nets of tahboost_core itself (GATE_VDD1, GATE_VDD2, GATE_VOUT and the driver outputs), which keep their names in the extraction.
 
-With those three probes renamed to the flat form in a scratch copy of the converter bench, the extracted core gives, at tt with 2 uA and 250 kHz (`signoff sim` on a scratch configuration that points at that copy, extracted core and schematic phase generator):
-
-| VIN | Vout | efficiency | reverse charge | SWvout gate settling |
-|---|---|---|---|---|
-| 0.55 V | 1.461 V | 71.8 % | 0.69 pC | 83 ns |
-| 0.5 V | 1.309 V | 72.4 % | 0.60 pC | 340 ns |
-
-The schematic with its estimated wire loads gives 1.466 V and 74.2 % at 0.55 V.
+The wiring costs Vout at ss_cold. At VIN 0.5 V and 2 uA the schematic gives 1.189 V and the extracted core 1.158 V (`signoff run signoff/tahboost_core.toml`). Lumped capacitors of the extracted values on the schematic's nets account for 22 mV of the 31 mV, about half on the capacitor nodes (C1T, C2T, C1B, C2B, VOUT, 86 to 168 fF each) and half on the gate nets (45 to 94 fF each).
