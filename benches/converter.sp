@@ -1,4 +1,4 @@
-* tahboost converter: Vout, efficiency, ripple, reverse charge and gate swings
+* tahboost converter: Vout, efficiency, ripple, reverse charge, gate swings and dead times
 
 .param vdd=0.55 iload=2u fclk=250k
 .param settle=40 window=20
@@ -35,6 +35,8 @@ bload load 0 i={iload}*min(max(v(load), 0)/0.2, 1)
 set num_threads=1
 save v(vin) i(vpin) v(vout) i(vload) @c.xdut.xcout.c1[i] @c.xdut.cwire_vout[i]
 + v(xdut.p2b) v(xdut.c2t) v(xdut.xcore.xswvdd1.g) v(xdut.xcore.xswvdd2.g) v(xdut.xcore.xswvout.g)
++ v(xdut.p1) v(xdut.p1d) v(xdut.c1t) v(xdut.xcore.gate_gnd1) v(xdut.xcore.gate_gnd2)
++ v(xdut.xcore.gate_i1) v(xdut.xcore.gate_i2)
 run
 
 let period = 1/fclk
@@ -73,10 +75,68 @@ let gate_settled = stop
 meas tran phase2_start when v(xdut.p2b)=$&half fall=1 from=$&last
 meas tran gate_settled when v(xdut.xcore.xswvout.g)=$&gate_level fall=1 from=$&phase2_start
 
+* dead times at the core's inputs over the last cycle
+* Each pair of edges is searched from half a period before its P2B edge, so an
+* overlap of the phases reads as a negative dead time.
+meas tran p2b_rise when v(xdut.p2b)=$&half rise=1 from=$&last
+meas tran p2b_fall when v(xdut.p2b)=$&half fall=1 from=$&last
+let rise_search = p2b_rise - period/2
+let fall_search = p2b_fall - period/2
+meas tran p1_rise when v(xdut.p1)=$&half rise=1 from=$&rise_search
+meas tran p1d_rise when v(xdut.p1d)=$&half rise=1 from=$&rise_search
+meas tran p1_fall when v(xdut.p1)=$&half fall=1 from=$&fall_search
+meas tran p1d_fall when v(xdut.p1d)=$&half fall=1 from=$&fall_search
+
+* switch turn-off
+* A switch counts as off once its gate is within 10 % of VIN of its off value:
+* 0 V for SWgnd1 and SWgnd2, VIN for SWi1 and SWi2, its own capacitor node for
+* SWvdd1 and SWvdd2, and VOUT for SWvout. Each turn-off is timed from the VIN/2
+* crossing of the phase that drives the switch.
+* SWvout turns off only when phase 1 collapses C1T, so it is timed from the P1
+* rise. It must be off before SWvdd1 closes, which the P1D delay covers, and it
+* stays out of the dead-time margin.
+let off_level = 0.1*vdd
+let open_vdd1 = v(xdut.c1t) - v(xdut.xcore.xswvdd1.g)
+let open_vdd2 = v(xdut.c2t) - v(xdut.xcore.xswvdd2.g)
+let open_i1 = v(vin) - v(xdut.xcore.gate_i1)
+let open_i2 = v(vin) - v(xdut.xcore.gate_i2)
+let open_vout = v(vout) - v(xdut.xcore.xswvout.g)
+meas tran gnd1_off when v(xdut.xcore.gate_gnd1)=$&off_level fall=1 from=$&p1_fall
+meas tran gnd2_off when v(xdut.xcore.gate_gnd2)=$&off_level fall=1 from=$&p1d_fall
+meas tran vdd1_off when open_vdd1=$&off_level fall=1 from=$&p1d_fall
+meas tran vdd2_off when open_vdd2=$&off_level fall=1 from=$&p1d_fall
+meas tran i1_off when open_i1=$&off_level fall=1 from=$&p2b_rise
+meas tran i2_off when open_i2=$&off_level fall=1 from=$&p2b_rise
+meas tran vout_off when open_vout=$&off_level fall=1 from=$&p1_rise
+
 let efficiency_pct = 100*energy_load/(energy_in - energy_stored)
 let ripple_mv = 1e3*ripple
 let qrev_pc = 1e12*charge_back/window
 let gate_settle_ns = 1e9*(gate_settled - phase2_start)
+let dead_p1d_p2b_ns = 1e9*(p2b_fall - p1d_fall)
+let dead_p2b_p1_ns = 1e9*(p1_rise - p2b_rise)
+let off_gnd1_ns = 1e9*(gnd1_off - p1_fall)
+let off_gnd2_ns = 1e9*(gnd2_off - p1d_fall)
+let off_vdd1_ns = 1e9*(vdd1_off - p1d_fall)
+let off_vdd2_ns = 1e9*(vdd2_off - p1d_fall)
+let off_i1_ns = 1e9*(i1_off - p2b_rise)
+let off_i2_ns = 1e9*(i2_off - p2b_rise)
+let off_vout_ns = 1e9*(vout_off - p1_rise)
+let p1d_delay_ns = 1e9*(p1d_rise - p1_rise)
+
+* slowest turn-off of each edge and the worse margin
+* The larger of a and b is (a + b + |a - b|)/2. compose would read a list of
+* negative numbers as one difference, so it is not used here.
+let off_ground = (off_gnd1_ns + off_gnd2_ns + abs(off_gnd1_ns - off_gnd2_ns))/2
+let off_vdd = (off_vdd1_ns + off_vdd2_ns + abs(off_vdd1_ns - off_vdd2_ns))/2
+let off_phase1_ns = (off_ground + off_vdd + abs(off_ground - off_vdd))/2
+let off_phase2_ns = (off_i1_ns + off_i2_ns + abs(off_i1_ns - off_i2_ns))/2
+let margin_phase1 = dead_p1d_p2b_ns - 2*off_phase1_ns
+let margin_phase2 = dead_p2b_p1_ns - 2*off_phase2_ns
+let dead_margin_ns = (margin_phase1 + margin_phase2 - abs(margin_phase1 - margin_phase2))/2
+print dead_p1d_p2b_ns dead_p2b_p1_ns p1d_delay_ns off_gnd1_ns off_gnd2_ns off_vdd1_ns off_vdd2_ns
+print off_i1_ns off_i2_ns off_vout_ns off_phase1_ns off_phase2_ns dead_margin_ns
+
 * naming the figure vout hides v(vout), so this comes last
 let vout = vout_average
 print vout efficiency_pct ripple_mv qrev_pc gate_settle_ns swing_vdd1 swing_vdd2 swing_vout

@@ -20,6 +20,9 @@ FIGURES = {
     "converter.sp": (
         "vout", "efficiency_pct", "ripple_mv", "qrev_pc", "gate_settle_ns",
         "swing_vdd1", "swing_vdd2", "swing_vout",
+        "dead_p1d_p2b_ns", "dead_p2b_p1_ns", "p1d_delay_ns", "off_gnd1_ns", "off_gnd2_ns",
+        "off_vdd1_ns", "off_vdd2_ns", "off_i1_ns", "off_i2_ns", "off_vout_ns",
+        "off_phase1_ns", "off_phase2_ns", "dead_margin_ns",
     ),
     "startup.sp": ("cycles_to_90", "vout_final", "started", "drift"),
     "noload.sp": ("pin_uw", "vout_noload"),

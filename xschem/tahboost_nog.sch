@@ -61,10 +61,10 @@ C {lab_pin.sym} 50 -1320 0 0 {name=l7 sig_type=std_logic lab=CLK}
 N 120 -1320 150 -1320 {lab=VSS}
 C {lab_pin.sym} 150 -1320 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {minimum} 250 -1332 0 0 0.2 0.2 {layer=8}
-T {phase 1 NOR} 560 -1630 0 0 0.35 0.35 {}
+T {phase 1 NOR, drives P1} 560 -1630 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -1500 0 0 {name=MP1A
-W=2
-L=0.35
+W=3
+L=0.5
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -83,11 +83,11 @@ N 700 -1500 670 -1500 {lab=CLKB}
 C {lab_pin.sym} 670 -1500 0 0 {name=l11 sig_type=std_logic lab=CLKB}
 N 740 -1500 770 -1500 {lab=VIN}
 C {lab_pin.sym} 770 -1500 0 1 {name=l12 sig_type=std_logic lab=VIN}
-T {short L and wide, the series pull-up} 870 -1512 0 0 0.2 0.2 {layer=8}
-T {must still lift PH1 at ss_cold} 870 -1494 0 0 0.2 0.2 {layer=8}
+T {series pull-up of P1, W 3 at L 0.5 lifts P1} 870 -1512 0 0 0.2 0.2 {layer=8}
+T {and the SWgnd1 driver at ss_cold} 870 -1494 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -1320 0 0 {name=MP1B
-W=2
-L=0.35
+W=3
+L=0.5
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -100,14 +100,13 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 N 740 -1350 740 -1370 {lab=NOR1_MID}
 C {lab_pin.sym} 740 -1370 0 1 {name=l13 sig_type=std_logic lab=NOR1_MID}
-N 740 -1290 740 -1270 {lab=PH1}
-C {lab_pin.sym} 740 -1270 0 1 {name=l14 sig_type=std_logic lab=PH1}
+N 740 -1290 740 -1270 {lab=P1}
+C {lab_pin.sym} 740 -1270 0 1 {name=l14 sig_type=std_logic lab=P1}
 N 700 -1320 670 -1320 {lab=PH2_DLY}
 C {lab_pin.sym} 670 -1320 0 0 {name=l15 sig_type=std_logic lab=PH2_DLY}
 N 740 -1320 770 -1320 {lab=VIN}
 C {lab_pin.sym} 770 -1320 0 1 {name=l16 sig_type=std_logic lab=VIN}
-T {senses the slow PH2_DLY ramp,} 870 -1332 0 0 0.2 0.2 {layer=8}
-T {short L so it turns on early} 870 -1314 0 0 0.2 0.2 {layer=8}
+T {senses the slow PH2_DLY ramp, as wide as MP1A} 870 -1332 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -1140 0 0 {name=MN1A
 W=2.5
 L=0.5
@@ -121,16 +120,16 @@ nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-N 740 -1170 740 -1190 {lab=PH1}
-C {lab_pin.sym} 740 -1190 0 1 {name=l17 sig_type=std_logic lab=PH1}
+N 740 -1170 740 -1190 {lab=P1}
+C {lab_pin.sym} 740 -1190 0 1 {name=l17 sig_type=std_logic lab=P1}
 N 740 -1110 740 -1090 {lab=VSS}
 C {lab_pin.sym} 740 -1090 0 1 {name=l18 sig_type=std_logic lab=VSS}
 N 700 -1140 670 -1140 {lab=CLKB}
 C {lab_pin.sym} 670 -1140 0 0 {name=l19 sig_type=std_logic lab=CLKB}
 N 740 -1140 770 -1140 {lab=VSS}
 C {lab_pin.sym} 770 -1140 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {ends phase 1 and drives the R1A head, wide} 870 -1152 0 0 0.2 0.2 {layer=8}
-T {enough to beat the PMOS leakage at VIN 0.3 V} 870 -1134 0 0 0.2 0.2 {layer=8}
+T {ends phase 1, pulls down P1, its driver and the R1A head,} 870 -1152 0 0 0.2 0.2 {layer=8}
+T {wide enough to beat the PMOS leakage at VIN 0.3 V} 870 -1134 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -960 0 0 {name=MN1B
 W=0.42
 L=0.5
@@ -144,8 +143,8 @@ nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-N 740 -990 740 -1010 {lab=PH1}
-C {lab_pin.sym} 740 -1010 0 1 {name=l21 sig_type=std_logic lab=PH1}
+N 740 -990 740 -1010 {lab=P1}
+C {lab_pin.sym} 740 -1010 0 1 {name=l21 sig_type=std_logic lab=P1}
 N 740 -930 740 -910 {lab=VSS}
 C {lab_pin.sym} 740 -910 0 1 {name=l22 sig_type=std_logic lab=VSS}
 N 700 -960 670 -960 {lab=PH2_DLY}
@@ -153,103 +152,10 @@ C {lab_pin.sym} 670 -960 0 0 {name=l23 sig_type=std_logic lab=PH2_DLY}
 N 740 -960 770 -960 {lab=VSS}
 C {lab_pin.sym} 770 -960 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {minimum, keeps PH2_DLY light} 870 -972 0 0 0.2 0.2 {layer=8}
-T {P1 buffer} 1180 -1630 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -1500 0 0 {name=MP2
-W=0.8
-L=0.4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-N 1360 -1530 1360 -1550 {lab=VIN}
-C {lab_pin.sym} 1360 -1550 0 1 {name=l25 sig_type=std_logic lab=VIN}
-N 1360 -1470 1360 -1450 {lab=P1B}
-C {lab_pin.sym} 1360 -1450 0 1 {name=l26 sig_type=std_logic lab=P1B}
-N 1320 -1500 1290 -1500 {lab=PH1}
-C {lab_pin.sym} 1290 -1500 0 0 {name=l27 sig_type=std_logic lab=PH1}
-N 1360 -1500 1390 -1500 {lab=VIN}
-C {lab_pin.sym} 1390 -1500 0 1 {name=l28 sig_type=std_logic lab=VIN}
-T {short L, P1 must fall before P2B} 1490 -1512 0 0 0.2 0.2 {layer=8}
-T {at VIN 0.3 V, matched to MP4A} 1490 -1494 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 -1320 0 0 {name=MN2
-W=3
-L=0.5
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-N 1360 -1350 1360 -1370 {lab=P1B}
-C {lab_pin.sym} 1360 -1370 0 1 {name=l29 sig_type=std_logic lab=P1B}
-N 1360 -1290 1360 -1270 {lab=VSS}
-C {lab_pin.sym} 1360 -1270 0 1 {name=l30 sig_type=std_logic lab=VSS}
-N 1320 -1320 1290 -1320 {lab=PH1}
-C {lab_pin.sym} 1290 -1320 0 0 {name=l31 sig_type=std_logic lab=PH1}
-N 1360 -1320 1390 -1320 {lab=VSS}
-C {lab_pin.sym} 1390 -1320 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {wide, P1B falling sits inside the} 1490 -1332 0 0 0.2 0.2 {layer=8}
-T {P2B-to-P1 dead time and fights MP2} 1490 -1314 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -1140 0 0 {name=MP3
-W=0.85
-L=0.4
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-N 1360 -1170 1360 -1190 {lab=VIN}
-C {lab_pin.sym} 1360 -1190 0 1 {name=l33 sig_type=std_logic lab=VIN}
-N 1360 -1110 1360 -1090 {lab=P1}
-C {lab_pin.sym} 1360 -1090 0 1 {name=l34 sig_type=std_logic lab=P1}
-N 1320 -1140 1290 -1140 {lab=P1B}
-C {lab_pin.sym} 1290 -1140 0 0 {name=l35 sig_type=std_logic lab=P1B}
-N 1360 -1140 1390 -1140 {lab=VIN}
-C {lab_pin.sym} 1390 -1140 0 1 {name=l36 sig_type=std_logic lab=VIN}
-T {output, short L so P1 rises about as fast as P2B,} 1490 -1152 0 0 0.2 0.2 {layer=8}
-T {narrow so MN3 still wins over its leakage at 0.3 V} 1490 -1134 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 -960 0 0 {name=MN3
-W=1
-L=0.5
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-N 1360 -990 1360 -1010 {lab=P1}
-C {lab_pin.sym} 1360 -1010 0 1 {name=l37 sig_type=std_logic lab=P1}
-N 1360 -930 1360 -910 {lab=VSS}
-C {lab_pin.sym} 1360 -910 0 1 {name=l38 sig_type=std_logic lab=VSS}
-N 1320 -960 1290 -960 {lab=P1B}
-C {lab_pin.sym} 1290 -960 0 0 {name=l39 sig_type=std_logic lab=P1B}
-N 1360 -960 1390 -960 {lab=VSS}
-C {lab_pin.sym} 1390 -960 0 1 {name=l40 sig_type=std_logic lab=VSS}
-T {output, same as MN5 and MN7 so the} 1490 -972 0 0 0.2 0.2 {layer=8}
-T {output delays cancel in the dead times} 1490 -954 0 0 0.2 0.2 {layer=8}
 T {P1D gate} 1800 -1630 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 -1500 0 0 {name=MP4A
-W=0.8
-L=0.4
+W=2
+L=0.5
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -264,11 +170,11 @@ N 1980 -1530 1980 -1550 {lab=VIN}
 C {lab_pin.sym} 1980 -1550 0 1 {name=l41 sig_type=std_logic lab=VIN}
 N 1980 -1470 1980 -1450 {lab=P1DB}
 C {lab_pin.sym} 1980 -1450 0 1 {name=l42 sig_type=std_logic lab=P1DB}
-N 1940 -1500 1910 -1500 {lab=PH1}
-C {lab_pin.sym} 1910 -1500 0 0 {name=l43 sig_type=std_logic lab=PH1}
+N 1940 -1500 1910 -1500 {lab=P1}
+C {lab_pin.sym} 1910 -1500 0 0 {name=l43 sig_type=std_logic lab=P1}
 N 1980 -1500 2010 -1500 {lab=VIN}
 C {lab_pin.sym} 2010 -1500 0 1 {name=l44 sig_type=std_logic lab=VIN}
-T {same as MP2} 2110 -1512 0 0 0.2 0.2 {layer=8}
+T {W 2, P1D must fall before P2B at VIN 0.4 V} 2110 -1512 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 -1320 0 0 {name=MP4B
 W=0.42
 L=0.5
@@ -286,11 +192,11 @@ N 1980 -1350 1980 -1370 {lab=VIN}
 C {lab_pin.sym} 1980 -1370 0 1 {name=l45 sig_type=std_logic lab=VIN}
 N 1980 -1290 1980 -1270 {lab=P1DB}
 C {lab_pin.sym} 1980 -1270 0 1 {name=l46 sig_type=std_logic lab=P1DB}
-N 1940 -1320 1910 -1320 {lab=PH1_TAP}
-C {lab_pin.sym} 1910 -1320 0 0 {name=l47 sig_type=std_logic lab=PH1_TAP}
+N 1940 -1320 1910 -1320 {lab=P1_TAP}
+C {lab_pin.sym} 1910 -1320 0 0 {name=l47 sig_type=std_logic lab=P1_TAP}
 N 1980 -1320 2010 -1320 {lab=VIN}
 C {lab_pin.sym} 2010 -1320 0 1 {name=l48 sig_type=std_logic lab=VIN}
-T {minimum, keeps PH1_TAP light} 2110 -1332 0 0 0.2 0.2 {layer=8}
+T {minimum, keeps P1_TAP light} 2110 -1332 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 -1140 0 0 {name=MN4A
 W=0.5
 L=0.5
@@ -308,12 +214,12 @@ N 1980 -1170 1980 -1190 {lab=P1DB}
 C {lab_pin.sym} 1980 -1190 0 1 {name=l49 sig_type=std_logic lab=P1DB}
 N 1980 -1110 1980 -1090 {lab=NAND_MID}
 C {lab_pin.sym} 1980 -1090 0 1 {name=l50 sig_type=std_logic lab=NAND_MID}
-N 1940 -1140 1910 -1140 {lab=PH1_TAP}
-C {lab_pin.sym} 1910 -1140 0 0 {name=l51 sig_type=std_logic lab=PH1_TAP}
+N 1940 -1140 1910 -1140 {lab=P1_TAP}
+C {lab_pin.sym} 1910 -1140 0 0 {name=l51 sig_type=std_logic lab=P1_TAP}
 N 1980 -1140 2010 -1140 {lab=VSS}
 C {lab_pin.sym} 2010 -1140 0 1 {name=l52 sig_type=std_logic lab=VSS}
 T {small, the P1D delay comes} 2110 -1152 0 0 0.2 0.2 {layer=8}
-T {from the PH1_TAP ramp} 2110 -1134 0 0 0.2 0.2 {layer=8}
+T {from the P1_TAP ramp} 2110 -1134 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 -960 0 0 {name=MN4B
 W=0.5
 L=0.5
@@ -331,8 +237,8 @@ N 1980 -990 1980 -1010 {lab=NAND_MID}
 C {lab_pin.sym} 1980 -1010 0 1 {name=l53 sig_type=std_logic lab=NAND_MID}
 N 1980 -930 1980 -910 {lab=VSS}
 C {lab_pin.sym} 1980 -910 0 1 {name=l54 sig_type=std_logic lab=VSS}
-N 1940 -960 1910 -960 {lab=PH1}
-C {lab_pin.sym} 1910 -960 0 0 {name=l55 sig_type=std_logic lab=PH1}
+N 1940 -960 1910 -960 {lab=P1}
+C {lab_pin.sym} 1910 -960 0 0 {name=l55 sig_type=std_logic lab=P1}
 N 1980 -960 2010 -960 {lab=VSS}
 C {lab_pin.sym} 2010 -960 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {same as MN4A} 2110 -972 0 0 0.2 0.2 {layer=8}
@@ -360,7 +266,7 @@ N 120 -600 150 -600 {lab=VIN}
 C {lab_pin.sym} 150 -600 0 1 {name=l60 sig_type=std_logic lab=VIN}
 T {output, the P1D rise is not timing critical} 250 -612 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -420 0 0 {name=MN5
-W=1
+W=1.3
 L=0.5
 nf=1
 mult=1
@@ -380,11 +286,12 @@ N 80 -420 50 -420 {lab=P1DB}
 C {lab_pin.sym} 50 -420 0 0 {name=l63 sig_type=std_logic lab=P1DB}
 N 120 -420 150 -420 {lab=VSS}
 C {lab_pin.sym} 150 -420 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {output, same as MN3} 250 -432 0 0 0.2 0.2 {layer=8}
+T {output, W 1.3 sets the P1D fall against the P2B fall: wider lengthens} 250 -432 0 0 0.2 0.2 {layer=8}
+T {the P1D-to-P2B dead time at ss_cold, narrower overlaps the phases at 0.4 V} 250 -414 0 0 0.2 0.2 {layer=8}
 T {phase 2 NOR} 560 -730 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -600 0 0 {name=MP6A
-W=1.2
-L=0.35
+W=3
+L=0.5
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -403,10 +310,10 @@ N 700 -600 670 -600 {lab=CLK}
 C {lab_pin.sym} 670 -600 0 0 {name=l67 sig_type=std_logic lab=CLK}
 N 740 -600 770 -600 {lab=VIN}
 C {lab_pin.sym} 770 -600 0 1 {name=l68 sig_type=std_logic lab=VIN}
-T {short L, series pull-up of PH2} 870 -612 0 0 0.2 0.2 {layer=8}
+T {series pull-up of PH2, as MP1A} 870 -612 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -420 0 0 {name=MP6B
-W=1.2
-L=0.35
+W=3
+L=0.5
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -421,12 +328,11 @@ N 740 -450 740 -470 {lab=NOR2_MID}
 C {lab_pin.sym} 740 -470 0 1 {name=l69 sig_type=std_logic lab=NOR2_MID}
 N 740 -390 740 -370 {lab=PH2}
 C {lab_pin.sym} 740 -370 0 1 {name=l70 sig_type=std_logic lab=PH2}
-N 700 -420 670 -420 {lab=PH1_DLY}
-C {lab_pin.sym} 670 -420 0 0 {name=l71 sig_type=std_logic lab=PH1_DLY}
+N 700 -420 670 -420 {lab=P1_DLY}
+C {lab_pin.sym} 670 -420 0 0 {name=l71 sig_type=std_logic lab=P1_DLY}
 N 740 -420 770 -420 {lab=VIN}
 C {lab_pin.sym} 770 -420 0 1 {name=l72 sig_type=std_logic lab=VIN}
-T {senses the slow PH1_DLY ramp,} 870 -432 0 0 0.2 0.2 {layer=8}
-T {short L so it turns on early} 870 -414 0 0 0.2 0.2 {layer=8}
+T {senses the slow P1_DLY ramp, as MP1B} 870 -432 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 -240 0 0 {name=MN6A
 W=2.5
 L=0.5
@@ -467,15 +373,15 @@ N 740 -90 740 -110 {lab=PH2}
 C {lab_pin.sym} 740 -110 0 1 {name=l77 sig_type=std_logic lab=PH2}
 N 740 -30 740 -10 {lab=VSS}
 C {lab_pin.sym} 740 -10 0 1 {name=l78 sig_type=std_logic lab=VSS}
-N 700 -60 670 -60 {lab=PH1_DLY}
-C {lab_pin.sym} 670 -60 0 0 {name=l79 sig_type=std_logic lab=PH1_DLY}
+N 700 -60 670 -60 {lab=P1_DLY}
+C {lab_pin.sym} 670 -60 0 0 {name=l79 sig_type=std_logic lab=P1_DLY}
 N 740 -60 770 -60 {lab=VSS}
 C {lab_pin.sym} 770 -60 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {minimum, keeps PH1_DLY light} 870 -72 0 0 0.2 0.2 {layer=8}
+T {minimum, keeps P1_DLY light} 870 -72 0 0 0.2 0.2 {layer=8}
 T {P2B output} 1180 -730 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -600 0 0 {name=MP7
-W=0.5
-L=0.4
+W=1
+L=0.5
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -494,10 +400,10 @@ N 1320 -600 1290 -600 {lab=PH2}
 C {lab_pin.sym} 1290 -600 0 0 {name=l83 sig_type=std_logic lab=PH2}
 N 1360 -600 1390 -600 {lab=VIN}
 C {lab_pin.sym} 1390 -600 0 1 {name=l84 sig_type=std_logic lab=VIN}
-T {output, kept weak so a late P2B rise at ss_cold} 1490 -612 0 0 0.2 0.2 {layer=8}
-T {trims the P2B-to-P1 dead time there} 1490 -594 0 0 0.2 0.2 {layer=8}
+T {output, W 1: a slower P2B rise trims the P2B-to-P1 dead time} 1490 -612 0 0 0.2 0.2 {layer=8}
+T {at ss_cold 0.5 V but stretches the SWi1 and SWi2 turn-off} 1490 -594 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1340 -420 0 0 {name=MN7
-W=1
+W=2
 L=0.5
 nf=1
 mult=1
@@ -517,34 +423,34 @@ N 1320 -420 1290 -420 {lab=PH2}
 C {lab_pin.sym} 1290 -420 0 0 {name=l87 sig_type=std_logic lab=PH2}
 N 1360 -420 1390 -420 {lab=VSS}
 C {lab_pin.sym} 1390 -420 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {output, same as MN3} 1490 -432 0 0 0.2 0.2 {layer=8}
+T {output, W 2, its P2B fall ends the P1D-to-P2B dead time} 1490 -432 0 0 0.2 0.2 {layer=8}
 T {delay resistors} 1800 -730 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 -600 0 0 {name=R1A
-L=250
+L=120
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-N 1960 -630 1960 -650 {lab=PH1}
-C {lab_pin.sym} 1960 -650 0 1 {name=l89 sig_type=std_logic lab=PH1}
-N 1960 -570 1960 -550 {lab=PH1_TAP}
-C {lab_pin.sym} 1960 -550 0 1 {name=l90 sig_type=std_logic lab=PH1_TAP}
+N 1960 -630 1960 -650 {lab=P1}
+C {lab_pin.sym} 1960 -650 0 1 {name=l89 sig_type=std_logic lab=P1}
+N 1960 -570 1960 -550 {lab=P1_TAP}
+C {lab_pin.sym} 1960 -550 0 1 {name=l90 sig_type=std_logic lab=P1_TAP}
 N 1940 -600 1910 -600 {lab=VSS}
 C {lab_pin.sym} 1910 -600 0 0 {name=l91 sig_type=std_logic lab=VSS}
 T {P1D delay tap} 2110 -612 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 -420 0 0 {name=R1B
-L=520
+L=660
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-N 1960 -450 1960 -470 {lab=PH1_TAP}
-C {lab_pin.sym} 1960 -470 0 1 {name=l92 sig_type=std_logic lab=PH1_TAP}
-N 1960 -390 1960 -370 {lab=PH1_DLY}
-C {lab_pin.sym} 1960 -370 0 1 {name=l93 sig_type=std_logic lab=PH1_DLY}
+N 1960 -450 1960 -470 {lab=P1_TAP}
+C {lab_pin.sym} 1960 -470 0 1 {name=l92 sig_type=std_logic lab=P1_TAP}
+N 1960 -390 1960 -370 {lab=P1_DLY}
+C {lab_pin.sym} 1960 -370 0 1 {name=l93 sig_type=std_logic lab=P1_DLY}
 N 1940 -420 1910 -420 {lab=VSS}
 C {lab_pin.sym} 1910 -420 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {with R1A sets the P1-to-P2B dead time} 2110 -432 0 0 0.2 0.2 {layer=8}
+T {with R1A sets the P1D-to-P2B dead time} 2110 -432 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 -240 0 0 {name=R2
-L=900
+L=830
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -556,8 +462,9 @@ N 1940 -240 1910 -240 {lab=VSS}
 C {lab_pin.sym} 1910 -240 0 0 {name=l97 sig_type=std_logic lab=VSS}
 T {sets the P2B-to-P1 dead time} 2110 -252 0 0 0.2 0.2 {layer=8}
 T {tahboost_nog, non-overlapping two-phase generator} -300 -1780 0 0 0.5 0.5 {}
-T {The dead times come from xhigh_po RC delays rather than inverter chains. At VIN of 0.5 to 0.6 V a MOS delay} -300 80 0 0 0.3 0.3 {}
-T {spreads by 5 to 15 times between ss_cold and ff_hot, while the poly RC only follows its temperature coefficient.} -300 110 0 0 0.3 0.3 {}
-T {PH1 and PH2 drive the resistors themselves, so the output stages appear on both sides of each dead time and cancel.} -300 140 0 0 0.3 0.3 {}
-T {At start-up (VIN near 0.3 V) the output edges take microseconds and outlast the RC delay. The phase order then rests on} -300 170 0 0 0.3 0.3 {}
-T {MP2 and MP4A turning P1 and P1D off before MP6B lifts PH2, and on MN1A and MN6A beating the PMOS leakage.} -300 200 0 0 0.3 0.3 {}
+T {The dead times come from xhigh_po RC delays. At ss_cold a MOS stage, and each switch turn-off, takes about twice as long at VIN 0.5 V} -300 80 0 0 0.3 0.3 {}
+T {as at 0.55 V, so a MOS delay of twice the turn-off at 0.55 V would pass 200 ns at 0.5 V. The RC ramp hardly moves with VIN.} -300 110 0 0 0.3 0.3 {}
+T {P1 is the NOR1 output itself, so no inverter adds a VIN-dependent delay to the P2B-to-P1 dead time. MN5 and MP7 set how the rest of} -300 140 0 0 0.3 0.3 {}
+T {the MOS delay balances between 0.5 and 0.55 V. Every lvt device has L 0.5 um: the PMOS for leakage, the NMOS for its threshold.} -300 170 0 0 0.3 0.3 {}
+T {ngspice drops the temperature coefficient of res_xhigh_po (about -0.25 %/K in the kit's model), so the RC part at 0 C and 70 C is an estimate.} -300 200 0 0 0.3 0.3 {}
+T {At start-up the output edges outlast the RC delay, and the phase order rests on MP4A and MN5 turning P1D off before MN7 pulls P2B down.} -300 230 0 0 0.3 0.3 {}

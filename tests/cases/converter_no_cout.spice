@@ -16,7 +16,6 @@ xcore VSS core_stub slow_from=6e-6 slow_until=1
 
 cwire_vout VOUT VSS 40p
 
-rc1t C1T VSS 1meg
-rc2t C2T VSS 1meg
+xphases P1 P1D C1T C2T VSS phase_stub
 
 .ends

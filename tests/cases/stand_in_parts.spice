@@ -15,7 +15,7 @@ c1 top bottom 60p
 * of the cycle and bounces back up by 0.1 V at 140 ns. Between slow_from and
 * slow_until every gate swings further and the SWvout gate falls to 0.8 V
 * over 100 ns instead. Both sets agree at the cycle boundaries.
-.subckt core_stub vss slow_from=0 slow_until=0
+.subckt core_stub vss slow_from=0 slow_until=0 gnd1_fall=40n i2_rise=20n
 vsquare square vss pulse(0 1 600n 20n 20n 340n 1u)
 vfast fast vss pulse(0 1 80n 40n 40n 480n 1u)
 vslow slow vss pulse(0 1 80n 100n 40n 420n 1u)
@@ -29,4 +29,23 @@ bdrive3 drive3 vss v = v(select) > 0.5 ? 1.5 - 0.7*v(slow) : 1.5 - 0.5*(v(fast) 
 xswvdd1 drive1 vss switch_stub
 xswvdd2 drive2 vss switch_stub
 xswvout drive3 vss switch_stub
+
+* driven gates, at 0.55 V
+* SWgnd1 and SWgnd2 turn off from 965 ns and 975 ns, SWi1 and SWi2 from 505 ns.
+vgate_gnd1 gate_gnd1 vss pulse(0.55 0 965n {gnd1_fall} 20n 500n 1u)
+vgate_gnd2 gate_gnd2 vss pulse(0.55 0 975n 20n 20n 500n 1u)
+vgate_i1 gate_i1 vss pulse(0 0.55 505n 40n 20n 400n 1u)
+vgate_i2 gate_i2 vss pulse(0 0.55 505n {i2_rise} 20n 400n 1u)
+.ends
+
+* phases and flying-capacitor tops, in step with a P2B that is low from 55 ns to
+* 505 ns of every cycle
+* P1 passes 0.275 V at 545 ns and 965 ns, P1D at 575 ns and 975 ns, with the
+* defaults. C1T and C2T fall to 0 V from 985 ns, over 40 ns and 20 ns, and
+* come back before the next P1D fall.
+.subckt phase_stub p1 p1d c1t c2t vss p1_up=535n p1_down=955n p1d_up=565n p1d_down=965n
+vp1 p1 vss pulse(0 0.55 {p1_up} 20n 20n {p1_down - p1_up - 20e-9} 1u)
+vp1d p1d vss pulse(0 0.55 {p1d_up} 20n 20n {p1d_down - p1d_up - 20e-9} 1u)
+vc1t c1t vss pulse(0.55 0 985n 40n 40n 200n 1u)
+vc2t c2t vss pulse(0.55 0 985n 20n 20n 200n 1u)
 .ends
