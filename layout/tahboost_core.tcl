@@ -2,10 +2,10 @@
 
 # Device sizes: kind, W and L in um, nf (W is the total over the fingers)
 set size {
-    swvout_m1   {pfet_01v8_lvt 260 0.5  52}
+    swvout_m1   {pfet_01v8_lvt 300 0.5  60}
     swvout_m2   {pfet_01v8_lvt  10 0.5   2}
     swvout_m3   {nfet_01v8_lvt  40 0.5   8}
-    swvdd_m1    {pfet_01v8_lvt 200 0.5  40}
+    swvdd_m1    {pfet_01v8_lvt 240 0.5  48}
     swvdd_m2    {pfet_01v8_lvt  20 0.5   4}
     swvdd_m3    {nfet_01v8_lvt  10 0.5   2}
     swi1        {pfet_01v8_lvt  80 1    16}

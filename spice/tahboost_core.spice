@@ -27,7 +27,7 @@ XSWGND2 C2B GATE_GND2 VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=40 ad=2
 * SWi1 has 2 VIN of drive, 0.9 V at ss_cold, where a standard pfet_01v8 is still
 * near threshold. As lvt at L 1 it is strong there and leaks ten times less than at L 0.5.
 XSWI1 C1B GATE_I1 C2T C2T sky130_fd_pr__pfet_01v8_lvt L=1 W=80 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.00175 nrs=0.00175
-* wider than SWvdd: its off current is taken once, where SWvout's costs three times
+* as wide as SWvdd: its off current is taken once, where SWvout's costs three times
 XSWI2 C2B GATE_I2 VIN VIN sky130_fd_pr__pfet_01v8_lvt L=0.5 W=240 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5 nrd=0.000583333 nrs=0.000583333
 
 * self-controlled switches

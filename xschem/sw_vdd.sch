@@ -33,16 +33,16 @@ N 260 -400 260 -330 {lab=IN}
 N 260 -330 260 -260 {lab=IN}
 N 200 -330 260 -330 {lab=IN}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -330 0 0 {name=M1
-W=200
+W=240
 L=0.5
-nf=40
+nf=48
 mult=1
-ad=29.0
-as=30.45
-pd=211.6
-ps=222.18
-nrd=0.0007
-nrs=0.0007
+ad=34.8
+as=36.25
+pd=253.92
+ps=264.5
+nrd=0.000583333
+nrs=0.000583333
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -83,10 +83,10 @@ C {devices/iopin.sym} 220 -160 0 1 {name=p3 lab=VSS}
 C {devices/ipin.sym} 200 -330 0 0 {name=p4 lab=IN}
 C {devices/lab_pin.sym} 320 -480 0 0 {name=p5 lab=NODE}
 C {devices/opin.sym} 440 -330 0 0 {name=p6 lab=G}
-T {W 200 L 0.5: about 5.3 kOhm at ss, 0.5 V, 0 C
+T {W 240 L 0.5: about 4.4 kOhm at ss, 0.5 V, 0 C
 L 0.5 trades ff_hot leakage against gate charge
 body on NODE, which rises over VIN} 700 -380 0 0 0.25 0.25 {}
-T {M2 1/10 of M1: turns M1 off
+T {M2 1/12 of M1: turns M1 off
 in under 100 ns at ss_cold
 supplied from NODE to hold M1 off over VIN
 L 0.5, it is off with VIN across in phase 1} 200 -580 0 0 0.25 0.25 {}

@@ -35,16 +35,16 @@ N 260 -400 260 -330 {lab=C1T}
 N 260 -330 260 -260 {lab=C1T}
 N 200 -330 260 -330 {lab=C1T}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -330 0 0 {name=M1
-W=260
+W=300
 L=0.5
-nf=52
+nf=60
 mult=1
-ad=37.7
-as=39.15
-pd=275.08
-ps=285.66
-nrd=0.000538462
-nrs=0.000538462
+ad=43.5
+as=44.95
+pd=317.4
+ps=327.98
+nrd=0.000466667
+nrs=0.000466667
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -89,9 +89,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -260 0 0 {name=C1 model=cap_mim_m3_1 W=15.
 C {devices/iopin.sym} 440 -200 1 0 {name=p7 lab=KICK}
 T {0.5 pF kick: the rising SWgnd1 gate lifts G as
 C1T collapses, which cuts the reverse charge from VOUT} 480 -250 0 0 0.25 0.25 {}
-T {W 260 L 0.5: only v(C1) of drive, so wider than the VIN
+T {W 300 L 0.5: only v(C1) of drive, so wider than the VIN
 switches, but its off current from VOUT costs three times
-its charge at ff_hot, so no wider than vout_min needs.
+its charge at ff_hot, so no wider than vout_min on the
+extracted core needs.
 L 0.5 is the best sum of leakage and gate charge (doc/sizing.md)} 700 -380 0 0 0.25 0.25 {}
 T {M2 W 10 is enough, its gate drive
 is 2 VIN when M1 turns off.
