@@ -51,7 +51,7 @@ set devices = ( sw_gnd1 xcore.xswgnd1.$n sw_gnd2 xcore.xswgnd2.$n
 + gate_vdd2 xcore.xswvdd2.xm2.$p gate_vdd2 xcore.xswvdd2.xm3.$n
 + gate_vout xcore.xswvout.xm2.$p gate_vout xcore.xswvout.xm3.$n
 + nog xnog.xmp0.$p nog xnog.xmn0.$n nog xnog.xmp1a.$p nog xnog.xmp1b.$p nog xnog.xmn1a.$n nog xnog.xmn1b.$n
-+ nog xnog.xmp2.$p nog xnog.xmn2.$n nog xnog.xmp3.$p nog xnog.xmn3.$n nog xnog.xmp4a.$p nog xnog.xmp4b.$p
++ nog xnog.xmp4a.$p nog xnog.xmp4b.$p
 + nog xnog.xmn4a.$n nog xnog.xmn4b.$n nog xnog.xmp5.$p nog xnog.xmn5.$n nog xnog.xmp6a.$p nog xnog.xmp6b.$p
 + nog xnog.xmn6a.$n nog xnog.xmn6b.$n nog xnog.xmp7.$p nog xnog.xmn7.$n )
 set groups = ( sw_gnd1 sw_gnd2 sw_vdd1 sw_vdd2 sw_i1 sw_i2 sw_vout

@@ -217,7 +217,8 @@ points.
        drivers as load, and the converter bench prints the dead times that the
        core sees against its slowest switch turn-off. Rows of the project's
        own hold them.
-     - the project's rows ``dead_time`` and ``dead_time_margin``.
+     - the project's rows ``dead_time_phase1_end``, ``dead_time_phase2_end``
+       and ``dead_time_margin``. The margin is open at ss_cold (``signoff/pending``).
    * - 16
      - VIN 0.6 V at tt with no load takes VOUT to 1.77 V and the SWvdd1 gate
        to 1.80 V, the rating of the 1.8 V devices.

@@ -3,8 +3,8 @@
 # Device sizes: kind, W and L in um, nf (W is the total over the fingers)
 set size {
     swvout_m1   {pfet_01v8_lvt 300 0.5  60}
-    swvout_m2   {pfet_01v8_lvt  10 0.5   2}
-    swvout_m3   {nfet_01v8_lvt  40 0.5   8}
+    swvout_m2   {pfet_01v8_lvt  30 0.5   6}
+    swvout_m3   {nfet_01v8_lvt  30 0.5   6}
     swvdd_m1    {pfet_01v8_lvt 240 0.5  48}
     swvdd_m2    {pfet_01v8_lvt  20 0.5   4}
     swvdd_m3    {nfet_01v8_lvt  10 0.5   2}
@@ -14,10 +14,10 @@ set size {
     swgnd2      {nfet_01v8_lvt 200 0.5  40}
     driver_p1   {pfet_01v8_lvt   4 0.5   1}
     driver_n1   {nfet_01v8_lvt   4 0.5   1}
-    driver_p2   {pfet_01v8_lvt  16 0.5   4}
-    driver_n2   {nfet_01v8_lvt  16 0.5   4}
+    driver_p2   {pfet_01v8_lvt  24 0.5   6}
+    driver_n2   {nfet_01v8_lvt  24 0.5   6}
 }
-set kick_cap {15.7 15.7}
+set kick_cap {22 22}
 
 # Wiring (um)
 set wide_nets {VIN VSS VOUT C1T C2T C1B C2B}

@@ -75,31 +75,31 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -380 0 0 {name=P2
-W=16
+W=24
 L=0.5
-nf=4
+nf=6
 mult=1
-ad=2.32
-as=3.48
-pd=17.16
-ps=25.74
-nrd=0.00875
-nrs=0.00875
+ad=3.48
+as=4.64
+pd=25.74
+ps=34.32
+nrd=0.00583333
+nrs=0.00583333
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -240 0 0 {name=N2
-W=16
+W=24
 L=0.5
-nf=4
+nf=6
 mult=1
-ad=2.32
-as=3.48
-pd=17.16
-ps=25.74
-nrd=0.00875
-nrs=0.00875
+ad=3.48
+as=4.64
+pd=25.74
+ps=34.32
+nrd=0.00583333
+nrs=0.00583333
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -111,8 +111,8 @@ C {devices/opin.sym} 600 -310 0 0 {name=p4 lab=OUT}
 C {devices/lab_pin.sym} 400 -310 0 0 {name=p5 lab=MID}
 T {first stage W 4
 light load on the phase generator} 200 -540 0 0 0.25 0.25 {}
-T {second stage W 16
-taper of 4 into the switch gate} 460 -540 0 0 0.25 0.25 {}
+T {second stage W 24
+taper of 6 into the switch gate} 460 -540 0 0 0.25 0.25 {}
 T {L 0.5 on every device: the halo raises the NMOS Vt at
 minimum length, and an off pfet_01v8_lvt at ff_hot leaks
 42 nA/um at L 0.35 against 3.3 nA/um at L 0.5} 200 -130 0 0 0.25 0.25 {}

@@ -50,31 +50,31 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=M2
-W=10
+W=30
 L=0.5
-nf=2
+nf=6
 mult=1
-ad=1.45
-as=2.9
-pd=10.58
-ps=21.16
-nrd=0.014
-nrs=0.014
+ad=4.35
+as=5.8
+pd=31.74
+ps=42.32
+nrd=0.00466667
+nrs=0.00466667
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -260 0 0 {name=M3
-W=40
+W=30
 L=0.5
-nf=8
+nf=6
 mult=1
-ad=5.8
-as=7.25
-pd=42.32
-ps=52.9
-nrd=0.0035
-nrs=0.0035
+ad=4.35
+as=5.8
+pd=31.74
+ps=42.32
+nrd=0.00466667
+nrs=0.00466667
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -85,20 +85,22 @@ C {devices/iopin.sym} 220 -160 0 1 {name=p3 lab=C2T}
 C {devices/lab_pin.sym} 500 -480 0 0 {name=p4 lab=C1T}
 C {devices/lab_pin.sym} 320 -480 0 0 {name=p5 lab=VOUT}
 C {devices/opin.sym} 440 -330 0 0 {name=p6 lab=G}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -260 0 0 {name=C1 model=cap_mim_m3_1 W=15.7 L=15.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -260 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/iopin.sym} 440 -200 1 0 {name=p7 lab=KICK}
-T {0.5 pF kick: the rising SWgnd1 gate lifts G as
-C1T collapses, which cuts the reverse charge from VOUT} 480 -250 0 0 0.25 0.25 {}
+T {1 pF kick: the rising SWgnd1 gate lifts G as
+C1T collapses, which cuts the reverse charge from VOUT.
+At no load that charge was the largest loss} 480 -250 0 0 0.25 0.25 {}
 T {W 300 L 0.5: only v(C1) of drive, so wider than the VIN
 switches, but its off current from VOUT costs three times
 its charge at ff_hot, so no wider than vout_min on the
 extracted core needs.
 L 0.5 is the best sum of leakage and gate charge (doc/sizing.md)} 700 -380 0 0 0.25 0.25 {}
-T {M2 W 10 is enough, its gate drive
-is 2 VIN when M1 turns off.
-L 0.5 for its leakage in phase 2} 200 -580 0 0 0.25 0.25 {}
-T {M3 W 40: settles the 1.1 pF gate in
-phase 2 with only v(C1) of drive
+T {M2 W 30: pulls G up to VOUT as soon as C1T falls
+at the start of phase 1, before charge flows back.
+Off in phase 2 with its gate above its source} 200 -580 0 0 0.25 0.25 {}
+T {M3 W 30: settles the 1.5 pF gate in phase 2
+with only v(C1) of drive, and no wider, because it
+holds G down against M2 as phase 1 starts
 body on C2T, isolated p-well over deep n-well
 L 0.5, the halo raises Vt at minimum length} 360 -150 0 0 0.25 0.25 {}
 T {nrd and nrs are set to 0.14/W, the model default.

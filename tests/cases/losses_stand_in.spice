@@ -119,10 +119,6 @@ xmp1a VSS idle_pfet
 xmp1b VSS idle_pfet
 xmn1a VSS idle_nfet
 xmn1b VSS idle_nfet
-xmp2 VSS idle_pfet
-xmn2 VSS idle_nfet
-xmp3 VSS idle_pfet
-xmn3 VSS idle_nfet
 xmp4a VSS idle_pfet
 xmp4b VSS idle_pfet
 xmn4a VSS idle_nfet

@@ -14,7 +14,7 @@ From `signoff run signoff/tahboost.toml` with the final phase generator, and `si
 | ss_cold | 1.428 | 73.9 | not run |
 | ff_hot | 1.376 | 33.4 | 6.3 |
 
-At ss_cold the converter does not hold its output at 0.5 V (`doc/failures/ss-cold-collapse.md`). SWvout (24 kOhm at ss_cold with VIN less 80 mV of drive) and SWi1 (22 kOhm) are the weak ones.
+At 0.2 uA and 25 kHz it gave 66.1 % at tt, 74.9 % at ss_cold and 4.3 % at ff_hot, where 32.7 pC a cycle flowed back from VOUT. At ss_cold the converter does not hold its output at 0.5 V (`doc/failures/ss-cold-collapse.md`). SWvout (24 kOhm at ss_cold with VIN less 80 mV of drive) and SWi1 (22 kOhm) are the weak ones.
 
 ## Attempt 2: lvt PMOS at L 1 um
 
@@ -28,10 +28,6 @@ These runs used the prototype phase generator (10 to 20 ns of dead time), so the
 | ff_hot | 1.409 | 30.3 | 10.8 |
 
 The gate charge grew about six times and cost 11 points at tt, while ff_hot did not improve. The loss at ff_hot is therefore not set by the channel leakage of the PMOS switches alone. A split of the no-load current at ff_hot (schematic, prototype phase generator) gave 8.2 uA into tahboost_core and 0.87 uA into the phase generator at VIN 0.6 V. This attempt was dropped, and L 0.5 um stays.
-
-## efficiency_light at ff_hot
-
-The plan's analysis puts this row (50 % at 0.2 uA and 25 kHz) out of reach at ff_hot, at about 40 % at best. The present design reaches 4.3 % there (schematic, `signoff run signoff/tahboost.toml`), with the output at 0.99 V and 32.7 pC a cycle flowing back from VOUT, which matches the 2.2 uA off current of SWvout at ff_hot over a 20 us phase. At tt the row gives 66.1 % and at ss_cold 74.9 %. The row stands in `signoff/pending` until three recorded attempts show it either met or out of reach.
 
 ## Attempt 3: every PMOS at L 0.5 um or longer, resistance moved to the NMOS switches
 
