@@ -40,7 +40,9 @@ cwire_p2b p2b 0 10f
 
 .ic v(vin)={vdd} v(pin)={vdd}
 .option method=gear
-.tran {0.0025/fclk} {(settle+window)/fclk} 0 2n uic
+* Steps of 4 ns at most hold the dead times within 0.1 ns of a 2 ns run. A step
+* that grows with the period moves them by up to 5 ns at 25 kHz.
+.tran {0.0025/fclk} {(settle+window)/fclk} 0 4n uic
 
 .control
 set num_threads=1
