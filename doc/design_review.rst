@@ -194,8 +194,9 @@ points.
        (``doc/sizing.md`` attempt 3): resistance moves to the NMOS ground
        switches and SWi1, SWvout is kept narrow, and every PMOS switch stays
        at L 0.5 um, where leakage and gate charge sum least. Efficiency at
-       ff_hot reaches 46 %. The row stays pending after three attempts, with
-       the loss table as its analysis.
+       ff_hot reached 46 % on the schematic and is 39.6 % on the extracted
+       core, after width was spent on Vout at ss_cold. The row stays pending
+       after three attempts, with the loss table as its analysis.
      - rows ``efficiency``, ``efficiency_typ`` and ``efficiency_light``; the
        loss table; the switches bench.
    * - 14

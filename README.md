@@ -1,6 +1,6 @@
 # tahboost
 
-tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 for a wearable chip's always-on domain. It takes a 0.5 to 0.6 V thermoelectric or photovoltaic cell and makes a rail near 1.4 V at microamps. At the typical corner, 0.55 V in, 2 uA out and 250 kHz, the schematic gives 1.466 V at 74.2 % efficiency, with the phase generator and gate drive counted, and starts in 34 cycles (`signoff run signoff/tahboost.toml`, results below). The slow and fast corners are not closed yet.
+tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 for a wearable chip's always-on domain. It takes a 0.5 to 0.6 V thermoelectric or photovoltaic cell and makes a rail near 1.4 V at microamps. At the typical corner, 0.55 V in, 2 uA out and 250 kHz, the extracted core gives 1.459 V at 67.3 % efficiency, with the phase generator and gate drive counted, and starts in @TT_START@ cycles. At ss_cold with 0.5 V in it holds 1.179 V against the 1.15 V of its row. At ff_hot the PMOS switches leak, and efficiency there is 39.6 % against 55 % (`signoff run signoff/tahboost.toml`, results below).
 
 ```
          CLK (VIN level)
@@ -19,9 +19,13 @@ tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 
 
 1. In phase 1 (P1 high) the ground switches and the VIN switches close and C1 and C2 charge to VIN. In phase 2 (P2B low) the series switches stack C2 on VIN and C1 on C2, so C1T reaches 3 VIN and SWvout passes its charge to VOUT. Every block runs from VIN, so the converter starts by itself with its load connected.
 2. The switches above the supply control their own gates. SWvdd1 and SWvdd2 have a small inverter supplied from their own capacitor node, so each gate rises only to that node and the switch acts as a diode at turn-off. The gate of SWvout swings between C2T (2 VIN) and VOUT, and its charge goes back into C2 instead of to ground.
-3. The ground switch of C2 closes on P1D, a copy of P1 delayed on its rising edge, and a 0.5 pF kick capacitor from the SWgnd1 gate lifts the SWvout gate as phase 1 starts. Both keep SWvout from conducting backwards while C1T collapses (`doc/failures/reverse-charge-swvout.md`).
+3. The ground switch of C2 closes on P1D, a copy of P1 delayed on its rising edge, and a 1 pF kick capacitor from the SWgnd1 gate lifts the SWvout gate as phase 1 starts. Both keep SWvout from conducting backwards while C1T collapses (`doc/failures/reverse-charge-swvout.md`, `doc/failures/noload-reverse-charge.md`).
 
-The phase generator is a cross-coupled NOR pair whose feedback delays are RC ramps of res_xhigh_po resistors into gate capacitance, and P1D is P1 gated with a tap of the first ramp. Its dead times are 88 ns at tt, 185 to 196 ns at ss_cold and 42 to 51 ns at ff_hot, and P1D rises 76 ns after P1 at tt (schematic, from a standalone testbench of the phase generator with 40 fF on each output and the resistors at their nominal corner, run while it was designed; that testbench is not in the project yet). It switches at 250 kHz from VIN 0.4 V, and at 0.3 V only with a 25 kHz clock. The margin against the 200 ns allowed at ss_cold is thin, and the phase generator alone has not been run with the resistor corners that sign-off pairs with ss_cold and ff_hot. Note also that ngspice drops the temperature coefficient of res_xhigh_po, so these delays across temperature are a simulation estimate.
+The phase generator is a cross-coupled NOR pair. Its feedback delays are RC ramps of res_xhigh_po resistors, P1 is taken straight from the first NOR, and P1D is P1 gated with a tap of the first ramp. Every device in it has L 0.5 um. We kept RC delays because a MOS delay at ss_cold doubles from VIN 0.55 V to 0.5 V, like the switch turn-off itself, and only the RC part stays put. Its testbench (`benches/nog.sp`) loads it with the core's six drivers, and gives on the extracted core:
+
+@NOG_TABLE@
+
+ngspice drops the temperature coefficient of res_xhigh_po, so the delays at 0 C and 70 C are a simulation estimate. The converter bench also prints the dead times that the core sees and the slowest switch turn-off of each edge. The dead time is at least twice that turn-off at tt and ff_hot, but not at ss_cold, where the lvt gates run in weak inversion (`doc/failures/dead-time-margin-ss-cold.md`).
 
 The flying capacitors are 100 pF cap_mim_m3_1 and COUT is 300 pF. Each MIM has its bottom-plate capacitance in the top-level netlist (0.67 pF, from the metal-3 area and fringe values of the kit's extraction rules).
 
@@ -29,15 +33,23 @@ The flying capacitors are 100 pF cap_mim_m3_1 and COUT is 300 pF. Each MIM has i
 
 | switch | between | device | closes in | gate drive |
 |---|---|---|---|---|
-| SWgnd1 | C1B, VSS | nfet_01v8_lvt 50/0.5 | P1 | driver, 0 / VIN |
-| SWgnd2 | C2B, VSS | nfet_01v8_lvt 50/0.5 | P1D | driver, 0 / VIN |
-| SWvdd1 | VIN, C1T | pfet_01v8_lvt 160/0.5, body C1T | P1D | sw_vdd, 0 / v(C1T) |
-| SWvdd2 | VIN, C2T | pfet_01v8_lvt 160/0.5, body C2T | P1D | sw_vdd, 0 / v(C2T) |
-| SWi1 | C1B, C2T | pfet_01v8 50/0.35, body C2T | phase 2 | driver, 0 / VIN |
-| SWi2 | C2B, VIN | pfet_01v8_lvt 160/0.5, body VIN | phase 2 | driver, 0 / VIN |
-| SWvout | C1T, VOUT | pfet_01v8_lvt 320/0.5, body VOUT | phase 2 | sw_vout, v(C2T) / VOUT |
+| SWgnd1 | C1B, VSS | nfet_01v8_lvt 200/0.5 | P1 | driver, 0 / VIN |
+| SWgnd2 | C2B, VSS | nfet_01v8_lvt 200/0.5 | P1D | driver, 0 / VIN |
+| SWvdd1 | VIN, C1T | pfet_01v8_lvt 240/0.5, body C1T | P1D | sw_vdd, 0 / v(C1T) |
+| SWvdd2 | VIN, C2T | pfet_01v8_lvt 240/0.5, body C2T | P1D | sw_vdd, 0 / v(C2T) |
+| SWi1 | C1B, C2T | pfet_01v8_lvt 80/1, body C2T | phase 2 | driver, 0 / VIN |
+| SWi2 | C2B, VIN | pfet_01v8_lvt 240/0.5, body VIN | phase 2 | driver, 0 / VIN |
+| SWvout | C1T, VOUT | pfet_01v8_lvt 300/0.5, body VOUT | phase 2 | sw_vout, v(C2T) / VOUT |
 
-Every nfet_01v8_lvt has L of at least 0.5 um, where the halo implant no longer lifts its threshold. `doc/switches.md` gives each switch's on-resistance and off current at ss_cold and ff_hot (`make switches`), and `doc/sizing.md` the sizing attempts.
+Every transistor has L of at least 0.5 um. At that length the halo implant no longer lifts the nfet_01v8_lvt threshold, and an off pfet_01v8_lvt at ff_hot leaks 3.3 nA per um instead of 42 nA at 0.35 um. The NMOS ground switches and SWi1 (which has 2 VIN of drive) are made strong, because they hardly leak. The lvt PMOS switches are no wider than Vout at ss_cold needs, because at ff_hot each leaks about a quarter of its on current at ss_cold, whatever its width. `doc/losses.md` splits the input energy of a cycle by device at each corner (`make losses`), `doc/switches.md` gives each switch's on-resistance and off current (`make switches`), and `doc/sizing.md` records every sizing tried.
+
+The highest node is C1T, with the SWvdd1 gate on it. With no load it reaches @PEAK_TT@ V at tt and VIN 0.6 V and @PEAK_FF@ V at ff_hot (`signoff sim signoff/tahboost.toml noload --corner tt --at vdd=0.6`, extracted core), against the 1.8 V rating of the devices. VIN must therefore stay at or under 0.6 V.
+
+## Layout
+
+The core (the seven switches, their gate control and the six drivers) is drawn by `layout/tahboost_core.tcl` from the PDK's own device generators, and takes 17,168 um2. It passes DRC and LVS in `signoff run signoff/tahboost_core.toml`, and sign-off simulates its extraction in every row that names the extracted core. The MIM capacitors and the phase generator are not drawn. `doc/layout.md` describes the floorplan and the wells.
+
+![tahboost_core](doc/tahboost_core.png)
 
 ## Results
 
@@ -71,11 +83,12 @@ make sim-typ    # netlists the xschem cells and runs the whole converter at tt, 
 make test       # the project's own tests, then signoff run on every configuration in signoff/
 ```
 
-`make start` runs the start-up bench at tt, `make noload` the no-load bench, `make switches` writes `doc/switches.md`, and `make summary` copies the last sign-off table into this file. Any bench runs at any corner with `signoff sim signoff/tahboost.toml BENCH --corner ss_cold`.
+`make start` runs the start-up bench at tt and `make noload` the no-load bench. `make layout` draws the core and signs it off, and `make layout-png` draws its picture. `make switches`, `make losses` and `make crossings` write `doc/switches.md`, `doc/losses.md` and `doc/crossings.md`, and `make summary` copies the last sign-off table into this file. Any bench runs at any corner with `signoff sim signoff/tahboost.toml BENCH --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`.
 
 The project needs:
 - `signoff`, the sign-off command (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice (one thread a run), xschem, and the sky130A PDK under `$PDK_ROOT`.
+- Magic, netgen and KLayout, which sign-off runs for the layout, and the klayout Python module under `$PYTHON_EXE` for the picture.
 - Python 3 with pytest, for the tests of the bench measurements.
 
 `.ci/run` installs what it can from the package registries, checks for the rest, and runs `make test`.
@@ -86,7 +99,9 @@ The project needs:
 |---|---|
 | `xschem/` | leaf cells sw_vdd, sw_vout, driver and tahboost_nog, netlisted by the Makefile into `build/` |
 | `spice/` | hand-written levels above them: tahboost_core and the top level tahboost |
-| `benches/` | ngspice testbenches: converter, startup, noload, switches |
-| `signoff/` | sign-off configuration, the locked limits, and the pending list |
-| `tests/` | tests of the bench measurements on stand-in circuits (`tests/cases/`) |
-| `doc/` | design review, failure notes, switch tables and sizing attempts |
+| `layout/` | the Magic script that draws tahboost_core |
+| `benches/` | ngspice testbenches: converter, startup, noload, nog, switches, losses, and the corners of `make crossings` |
+| `signoff/` | sign-off configurations, the locked limits, and the pending list |
+| `scripts/` | the loss table, the layout picture and the README results |
+| `tests/` | tests of the bench measurements on stand-in circuits (`tests/cases/`), and the planted layout fault (`tests/faults/`) |
+| `doc/` | design review, failure notes, sizing attempts, loss table, switch table, crossings and layout |

@@ -1,6 +1,6 @@
 # Layout of tahboost_core
 
-tahboost_core (the seven power switches, the gate control of SWvdd and SWvout, the six drivers and the 0.5 pF kick capacitor) is drawn by one Magic Tcl script, `layout/tahboost_core.tcl`. Every device comes from the PDK's own generators, and the script places and wires them from the sizes of the generated cells. The MIM flying and output capacitors stay outside the core. `make layout-gds` draws `build/tahboost_core.gds`, and `make layout` then runs `signoff run signoff/tahboost_core.toml`.
+tahboost_core (the seven power switches, the gate control of SWvdd and SWvout, the six drivers and the 1 pF kick capacitor) is drawn by one Magic Tcl script, `layout/tahboost_core.tcl`. Every device comes from the PDK's own generators, and the script places and wires them from the sizes of the generated cells. The MIM flying and output capacitors stay outside the core. `make layout-gds` draws `build/tahboost_core.gds`, and `make layout` then runs `signoff run signoff/tahboost_core.toml`.
 
 ![tahboost_core](tahboost_core.png)
 
@@ -51,7 +51,7 @@ From `make layout` (`signoff run signoff/tahboost_core.toml -j 2`) on the sizes 
 | spec | PASS, vout_min on the extracted core at tt, ss_cold and ff_hot |
 | faults | PASS, joined_nwell caught by lvs ("the ports C1T and C2T are shorted") |
 
-The core's area is 14,071 um2 (tahboost_core.area_um2).
+The core's area is 17,168 um2 (tahboost_core.area_um2).
 
 The fault `tests/faults/joined_nwell.patch` paints one n-well across SWvdd1 M2 and SWvdd2 M1 in a copy of the script, and signoff redraws it with `make layout-gds`.
 

@@ -86,3 +86,31 @@ The kept sizes, from `signoff sim signoff/tahboost.toml converter` and `startup`
 | ff_hot | 1.400 | 1.259 | 46.1 | 10.0 | 19.5 |
 
 `doc/losses.md` has the loss table of these sizes. At ff_hot and 2 uA the switches' off current takes 22 % of the input (SWvout 8.1 %, SWvdd1 6.3 %, SWi2 4.5 %, SWvdd2 2.1 %, SWi1 1.0 %). Reaching 55 % would need the input 3.8 pJ a cycle lower, against 5.3 pJ of leakage, which no width or length above can remove without losing vout_min. At 0.2 uA and 25 kHz leakage and the charge it costs take most of the input, and the best of all variants is 12.6 %. Both rows stay in `signoff/pending` with this attempt as the third.
+
+### After the phase generator and the drawn core
+
+Three later changes moved the figures above. The phase generator now has every device at L 0.5 um and RC delays tuned for the dead-time rows, and its P1D delay at ss_cold and 0.5 V grew from about 160 to 390 ns. The drawn core adds its wiring capacitance. And the no-load input at tt rose over its row (`doc/failures/noload-reverse-charge.md`). The runs below were made on a copy of the schematic with the extracted capacitances lumped on its nets (`signoff sim ... --schematic`), and each kept step was then checked on the extracted core.
+
+| step | Vout at ss_cold, 0.5 V (V) | efficiency at ff_hot (%) | efficiency at tt (%) | no-load input at tt (uW) |
+|---|---|---|---|---|
+| sizes above, new phase generator | 1.14 | 45.2 | 69.0 | not run |
+| SWvout 260, SWvdd 200 | 1.181 | 42.7 | 68.6 | not run |
+| SWvout 300, SWvdd 240 | 1.204 | 40.5 | 68.1 | 1.76 |
+| the same, sw_vout M2 30 um | not run | not run | not run | 1.64 |
+| the same, kick capacitor 1 pF | 1.195 | 40.9 | 67.6 | 1.42 |
+| the same, M3 of sw_vout 20 um | 1.187 | 41.1 | 68.2 | 1.23 |
+| M3 30 um, driver output stage 24 um (kept) | 1.193 | 40.4 | 67.6 | 1.23 |
+
+On the extracted core the kept sizes give 1.179 V at ss_cold and 0.5 V, 67.3 % at tt, 39.6 % at ff_hot and 1.26 uW with no load (`signoff sim signoff/tahboost.toml converter --corner X --at vdd=0.55` and `noload --corner tt`). Efficiency at ff_hot has fallen from 46.1 % to 39.6 % to buy Vout at ss_cold on the extracted core and the no-load row. This is the design that sign-off judges.
+
+## Dead-time margin at ss_cold
+
+The row dead_time_margin asks for dead times of at least twice the slowest switch turn-off at VIN 0.55 V, and the nog rows for at most 200 ns at every corner, VIN 0.5 V at ss_cold included (`doc/failures/dead-time-margin-ss-cold.md`). Three attempts, each on the lumped copy of the schematic at ss_cold, with the switch sizes of attempt 3 before the drawn core:
+
+| attempt | dead times at 0.55 V (ns) | slowest turn-off at 0.55 V (ns) | margin (ns) | dead times at 0.5 V (ns) |
+|---|---|---|---|---|
+| 1: phase generator tuned for the margin at tt and ff_hot, drivers 4 and 16 um | 150, 150 | 160 | -170 | 163, 171 |
+| 2: drivers 8 and 32 um | 136, 150 | 172 | -208 | 117, 165 |
+| 3: drivers 8 and 32 um, phase-generator outputs and NOR pull-ups two to four times wider | 190, 194 | 126 | -63 | 243, 238 |
+
+Attempt 3 comes closest but breaks the 200 ns rows at 0.5 V, and its wider outputs cost 1.4 points at ff_hot. The kept design is attempt 1 with the later sw_vout and driver changes, at -269 ns. The row stays in `signoff/pending`.
