@@ -5,7 +5,7 @@ NETLISTS := $(XSCHEM_CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
-SIGNOFF_FLAGS ?=
+SIGNOFF_FLAGS ?= -j $(shell nproc)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlist layout-gds layout layout-png sim-typ start noload switches losses crossings summary test clean
@@ -75,6 +75,8 @@ losses: netlist
 
 # shortest bench of each block at the crossings of the ranges, once and outside CI,
 # written to doc/crossings.md
+# signoff sim exits 1 when a row is missed, which a crossing may show. A run that
+# gave no figure, or any other exit, stops the target.
 CROSSINGS := ss_cold_rc_high ff_hot_low_vin ff_hot_rc_low
 CROSSING_BENCHES := switches nog converter
 crossings: netlist
@@ -86,7 +88,9 @@ crossings: netlist
 	  echo "| ss_cold_rc_high | ss | 0.5 | 0 | high |"; echo "| ff_hot_low_vin | ff | 0.5 | 70 | high |"; \
 	  echo "| ff_hot_rc_low | ff | 0.6 | 70 | low |"; } > build/crossings.md
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --schematic > build/crossing.log 2>&1 || { cat build/crossing.log >&2; exit 1; }; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --schematic > build/crossing.log 2>&1; status=$$?; \
+	  if [ $$status -gt 1 ] || grep -E '^row ' build/crossing.log | grep -qvE '^row [a-z_0-9]+, (met|missed) '; then \
+	    cat build/crossing.log >&2; exit 1; fi; \
 	  { echo; echo "## $$bench at $$corner"; echo; echo "\`signoff sim benches/crossings.toml $$bench --corner $$corner --schematic\`"; echo; echo '```'; \
 	    grep -E "^($$bench |row )" build/crossing.log | grep -v '^switches.*|'; echo '```'; } >> build/crossings.md; \
 	done; done
@@ -98,8 +102,8 @@ summary:
 
 test: netlist layout-gds
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/tahboost.toml
-	signoff run signoff/tahboost_core.toml
+	signoff run signoff/tahboost.toml $(SIGNOFF_FLAGS)
+	signoff run signoff/tahboost_core.toml $(SIGNOFF_FLAGS)
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -1,6 +1,6 @@
 # tahboost
 
-tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 for a wearable chip's always-on domain. It takes a 0.5 to 0.6 V thermoelectric or photovoltaic cell and makes a rail near 1.4 V at microamps. At the typical corner, 0.55 V in, 2 uA out and 250 kHz, the extracted core gives 1.459 V at 67.3 % efficiency, with the phase generator and gate drive counted, and starts in @TT_START@ cycles. At ss_cold with 0.5 V in it holds 1.179 V against the 1.15 V of its row. At ff_hot the PMOS switches leak, and efficiency there is 39.6 % against 55 % (`signoff run signoff/tahboost.toml`, results below).
+tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 for a wearable chip's always-on domain. It takes a 0.5 to 0.6 V thermoelectric or photovoltaic cell and makes a rail near 1.4 V at microamps. At the typical corner, 0.55 V in, 2 uA out and 250 kHz, the extracted core gives 1.459 V at 67.3 % efficiency, with the phase generator and gate drive counted, and starts in 23.6 cycles. At ss_cold with 0.5 V in it holds 1.179 V against the 1.15 V of its row. At ff_hot the PMOS switches leak, and efficiency there is 39.6 % against 55 % (`signoff run signoff/tahboost.toml`, results below).
 
 ```
          CLK (VIN level)
@@ -23,7 +23,13 @@ tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 
 
 The phase generator is a cross-coupled NOR pair. Its feedback delays are RC ramps of res_xhigh_po resistors, P1 is taken straight from the first NOR, and P1D is P1 gated with a tap of the first ramp. Every device in it has L 0.5 um. We kept RC delays because a MOS delay at ss_cold doubles from VIN 0.55 V to 0.5 V, like the switch turn-off itself, and only the RC part stays put. Its testbench (`benches/nog.sp`) loads it with the core's six drivers, and gives on the extracted core:
 
-@NOG_TABLE@
+| corner | dead time, P1D falling to P2B falling | dead time, P2B rising to P1 rising | P1D delay | supply current at 25 / 250 kHz |
+|---|---|---|---|---|
+| tt | 111 ns | 116 ns | 84 ns | 4.3 / 39.5 nA |
+| ss_cold | 152 ns | 180 ns | 387 ns | 3.1 / 31.2 nA |
+| ff_hot | 80 ns | 74 ns | 52 ns | 49 / 100 nA |
+
+These come from `signoff run signoff/tahboost.toml` (the bench at each corner is `signoff sim signoff/tahboost.toml nog --corner X`), with the extracted core as load.
 
 ngspice drops the temperature coefficient of res_xhigh_po, so the delays at 0 C and 70 C are a simulation estimate. The converter bench also prints the dead times that the core sees and the slowest switch turn-off of each edge. The dead time is at least twice that turn-off at tt and ff_hot, but not at ss_cold, where the lvt gates run in weak inversion (`doc/failures/dead-time-margin-ss-cold.md`).
 
@@ -43,7 +49,7 @@ The flying capacitors are 100 pF cap_mim_m3_1 and COUT is 300 pF. Each MIM has i
 
 Every transistor has L of at least 0.5 um. At that length the halo implant no longer lifts the nfet_01v8_lvt threshold, and an off pfet_01v8_lvt at ff_hot leaks 3.3 nA per um instead of 42 nA at 0.35 um. The NMOS ground switches and SWi1 (which has 2 VIN of drive) are made strong, because they hardly leak. The lvt PMOS switches are no wider than Vout at ss_cold needs, because at ff_hot each leaks about a quarter of its on current at ss_cold, whatever its width. `doc/losses.md` splits the input energy of a cycle by device at each corner (`make losses`), `doc/switches.md` gives each switch's on-resistance and off current (`make switches`), and `doc/sizing.md` records every sizing tried.
 
-The highest node is C1T, with the SWvdd1 gate on it. With no load it reaches @PEAK_TT@ V at tt and VIN 0.6 V and @PEAK_FF@ V at ff_hot (`signoff sim signoff/tahboost.toml noload --corner tt --at vdd=0.6`, extracted core), against the 1.8 V rating of the devices. VIN must therefore stay at or under 0.6 V.
+The highest node is C1T, with the SWvdd1 gate on it. With no load it reaches 1.785 V at tt and VIN 0.6 V and 1.742 V at ff_hot (`signoff sim signoff/tahboost.toml noload --corner tt --at vdd=0.6`, and `--corner ff_hot`, extracted core), against the 1.8 V rating of the devices. VIN must therefore stay at or under 0.6 V.
 
 ## Layout
 
@@ -54,24 +60,28 @@ The core (the seven switches, their gate control and the six drivers) is drawn b
 ## Results
 
 <!-- results: written by `make summary` from build/signoff/tahboost/spec/table.md -->
-From the last `signoff run signoff/tahboost.toml`. The Status column says whether a figure
-comes from the schematic or the extracted layout; Worst is the worst value over the corners
-and mismatch samples that the row covers.
+From the last `signoff run signoff/tahboost.toml`. Every bench there simulates the extracted
+tahboost_core, with the phase generator and the MIM capacitors as schematic, and sign-off's
+Status column reads "on the schematic" for this configuration, whose phase generator has no
+layout. Worst is the worst value over the corners and mismatch samples that the row covers.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vout at Vin 0.55 V, 2 uA, 250 kHz, typical corner | at least 1.3 | 1.4662 | V | tt fclk=250000.0 iload=2e-06 vdd=0.55 | 1.4662 | 1.4662 | met on the schematic |
-| Vout at Vin 0.55 V, 2 uA, 250 kHz, every corner | at least 1.3 | 1.3756 | V | ff_hot fclk=250000.0 iload=2e-06 vdd=0.55 | 1.3756 | 1.4662 | met on the schematic |
-| Vout at Vin 0.5 V, 2 uA, 250 kHz, every corner, extracted core | at least 1.15 | 0.60386 | V | ss_cold fclk=250000.0 iload=2e-06 vdd=0.5 | 0.60386 | 1.3144 | missed on the schematic |
-| efficiency at Vin 0.55 V, 2 uA, 250 kHz, phase generator and gate drive counted, extracted core | at least 65 | 74.155 | % | tt fclk=250000.0 iload=2e-06 vdd=0.55 | 74.155 | 74.155 | met on the schematic |
-| efficiency at Vin 0.55 V, 2 uA, 250 kHz, every corner, extracted core | at least 55 | 33.369 | % | ff_hot fclk=250000.0 iload=2e-06 vdd=0.55 | 33.369 | 74.155 | missed on the schematic |
-| efficiency at 0.2 uA and 25 kHz, Vin of the corner, every corner | at least 50 | 4.2595 | % | ff_hot fclk=25000.0 iload=2e-07 | 4.2595 | 74.868 | missed on the schematic |
-| clock cycles from all nodes at zero, Vin ramping under 2 uA at 250 kHz, to 90 % of final Vout | at most 100 | 10000 | cycles | ss_cold fclk=250000.0 iload=2e-06 | 20.55 | 10000 | missed on the schematic |
-| the start-up row over fixed-seed mismatch samples at slow and 0 C | at most 100 | 10000 | cycles | ss_cold fclk=250000.0 iload=2e-06 sample 1 | 10000 | 10000 | missed on the schematic |
-| input power with no load at 250 kHz, typical corner | at most 1.5 | 0.76939 | uW | tt fclk=250000.0 | 0.76939 | 0.76939 | met on the schematic |
+| Vout at Vin 0.55 V, 2 uA, 250 kHz, typical corner | at least 1.3 | 1.4585 | V | tt fclk=250000.0 iload=2e-06 vdd=0.55 | 1.4585 | 1.4585 | met on the schematic |
+| Vout at Vin 0.55 V, 2 uA, 250 kHz, every corner | at least 1.3 | 1.3566 | V | ff_hot fclk=250000.0 iload=2e-06 vdd=0.55 | 1.3566 | 1.4585 | met on the schematic |
+| Vout at Vin 0.5 V, 2 uA, 250 kHz, every corner, extracted core | at least 1.15 | 1.1793 | V | ss_cold fclk=250000.0 iload=2e-06 vdd=0.5 | 1.1793 | 1.3108 | met on the schematic |
+| efficiency at Vin 0.55 V, 2 uA, 250 kHz, phase generator and gate drive counted, extracted core | at least 65 | 67.308 | % | tt fclk=250000.0 iload=2e-06 vdd=0.55 | 67.308 | 67.308 | met on the schematic |
+| efficiency at Vin 0.55 V, 2 uA, 250 kHz, every corner, extracted core | at least 55 | 39.631 | % | ff_hot fclk=250000.0 iload=2e-06 vdd=0.55 | 39.631 | 67.308 | missed on the schematic |
+| efficiency at 0.2 uA and 25 kHz, Vin of the corner, every corner | at least 50 | 7.618 | % | ff_hot fclk=25000.0 iload=2e-07 | 7.618 | 68.439 | missed on the schematic |
+| clock cycles from all nodes at zero, Vin ramping under 2 uA at 250 kHz, to 90 % of final Vout | at most 100 | 43.961 | cycles | ss_cold fclk=250000.0 iload=2e-06 | 18.554 | 43.961 | met on the schematic |
+| the start-up row over fixed-seed mismatch samples at slow and 0 C | at most 100 | 44.967 | cycles | ss_cold fclk=250000.0 iload=2e-06 sample 2 | 42.963 | 44.967 | met on the schematic |
+| input power with no load at 250 kHz, typical corner | at most 1.5 | 1.2569 | uW | tt fclk=250000.0 | 1.2569 | 1.2569 | met on the schematic |
 | magnitude of the model's Vout error against the transistors at 2 uA, 250 kHz, Vin of the corner | at most 3 |  | % |  |  |  | not measured |
-| start-up at Vin 0.4 V with 0.2 uA and 25 kHz, typical corner | at most 100 | 10000 | cycles | tt fclk=25000.0 iload=2e-07 vdd=0.4 | 10000 | 10000 | missed on the schematic (stretch) |
+| start-up at Vin 0.4 V with 0.2 uA and 25 kHz, typical corner | at most 100 | 22.551 | cycles | tt fclk=25000.0 iload=2e-07 vdd=0.4 | 22.551 | 22.551 | met on the schematic (stretch) |
 | lowest model efficiency at Vin 0.55 V from 0.2 to 3 uA, clock scaled with load from 25 to 375 kHz | at least 60 |  | % |  |  |  | not measured (stretch) |
+| dead time from P1D falling to P2B falling, with the six drivers as load, every corner | at most 200 | 151.6 | ns | ss_cold fclk=25000.0 | 80.04 | 151.6 | met on the schematic |
+| dead time from P2B rising to P1 rising, with the six drivers as load, every corner | at most 200 | 180.31 | ns | ss_cold fclk=250000.0 | 74 | 180.31 | met on the schematic |
+| dead time less twice the slowest switch turn-off, worse edge, in the converter at Vin 0.55 V, 2 uA, 250 kHz, every corner | at least 0 | -269.3 | ns | ss_cold fclk=250000.0 iload=2e-06 vdd=0.55 | -269.3 | 31.2 | missed on the schematic |
 <!-- /results -->
 
 ## Set-up and use
