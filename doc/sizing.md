@@ -85,7 +85,7 @@ The kept sizes, from `signoff sim signoff/tahboost.toml converter` and `startup`
 | ss_cold | 1.438 | 1.189 | 71.3 | 72.1 | 47.0 (10 samples 46.9 to 48.0, Vout 1.171 to 1.185) |
 | ff_hot | 1.400 | 1.259 | 46.1 | 10.0 | 19.5 |
 
-`doc/losses.md` has the loss table of these sizes. At ff_hot and 2 uA the switches' off current takes 22 % of the input (SWvout 8.1 %, SWvdd1 6.3 %, SWi2 4.5 %, SWvdd2 2.1 %, SWi1 1.0 %). Reaching 55 % would need the input 3.8 pJ a cycle lower, against 5.3 pJ of leakage, which no width or length above can remove without losing vout_min. At 0.2 uA and 25 kHz leakage and the charge it costs take most of the input, and the best of all variants is 12.6 %. Both rows stay in `signoff/pending` with this attempt as the third.
+The loss table of these sizes (`make losses` on the schematic, since run again for the final sizes in `doc/losses.md`) put 22 % of the input at ff_hot and 2 uA in the switches' off current (SWvout 8.1 %, SWvdd1 6.3 %, SWi2 4.5 %, SWvdd2 2.1 %, SWi1 1.0 %). Reaching 55 % would need the input 3.8 pJ a cycle lower, against 5.3 pJ of leakage, which no width or length above can remove without losing vout_min. At 0.2 uA and 25 kHz leakage and the charge it costs take most of the input, and the best of all variants is 12.6 %. Both rows stay in `signoff/pending` with this attempt as the third.
 
 ### After the phase generator and the drawn core
 

@@ -8,22 +8,22 @@ SWvout is driven with VIN less 80 mV, the loaded voltage on C1.
 
 | switch | on-resistance (kOhm) | off current (nA) |
 |---|---|---|
-| SWgnd1 | 1.49382 | 0.0111194 |
-| SWgnd2 | 1.49383 | 0.00892186 |
-| SWvdd1 | 6.60687 | 0.0430561 |
-| SWvdd2 | 6.60699 | 0.0258094 |
-| SWi1 | 0.687835 | 0.00228079 |
-| SWi2 | 4.8147 | 0.0393442 |
-| SWvout | 34.9723 | 0.0590163 |
+| SWgnd1 | 1.52812 | 0.0498252 |
+| SWgnd2 | 1.52813 | 0.0281747 |
+| SWvdd1 | 4.57612 | 0.107657 |
+| SWvdd2 | 4.57626 | 0.055269 |
+| SWi1 | 0.691104 | 0.00970293 |
+| SWi2 | 5.00694 | 0.0603217 |
+| SWvout | 26.9137 | 0.137585 |
 
 ## ff_hot (`signoff sim signoff/tahboost.toml switches --corner ff_hot`)
 
 | switch | on-resistance (kOhm) | off current (nA) |
 |---|---|---|
-| SWgnd1 | 0.0953927 | 3.06988 |
-| SWgnd2 | 0.0958573 | 2.57033 |
-| SWvdd1 | 0.227165 | 1089.96 |
-| SWvdd2 | 0.231207 | 662.046 |
-| SWi1 | 0.287622 | 39.029 |
-| SWi2 | 0.155826 | 1060.08 |
-| SWvout | 0.251428 | 1498.48 |
+| SWgnd1 | 0.0946751 | 3.18956 |
+| SWgnd2 | 0.0951545 | 2.65473 |
+| SWvdd1 | 0.150756 | 1710.31 |
+| SWvdd2 | 0.153284 | 971.195 |
+| SWi1 | 0.287296 | 40.3168 |
+| SWi2 | 0.154983 | 1109.75 |
+| SWvout | 0.183108 | 2138.14 |
