@@ -31,7 +31,7 @@ The phase generator is a cross-coupled NOR pair. Its feedback delays are RC ramp
 
 These come from `signoff run signoff/tahboost.toml` (the bench at each corner is `signoff sim signoff/tahboost.toml nog --corner X`), with the extracted core as load.
 
-ngspice drops the temperature coefficient of res_xhigh_po, so the delays at 0 C and 70 C are a simulation estimate. The converter bench also prints the dead times that the core sees and the slowest switch turn-off of each edge. The dead time is at least twice that turn-off at tt and ff_hot, but not at ss_cold, where the lvt gates run in weak inversion (`doc/failures/dead-time-margin-ss-cold.md`).
+ngspice drops the temperature coefficient of res_xhigh_po, so the delays at 0 C and 70 C are a simulation estimate. With the high resistor corner at ss, 0 C and VIN 0.5 V the dead times grow to 312 and 324 ns, over the 200 ns that the project's rows allow (`doc/crossings.md`, listed in `signoff/pending`). The converter bench also prints the dead times that the core sees and the slowest switch turn-off of each edge. The dead time is at least twice that turn-off at tt and ff_hot, but not at ss_cold, where the lvt gates run in weak inversion (`doc/failures/dead-time-margin-ss-cold.md`).
 
 The flying capacitors are 100 pF cap_mim_m3_1 and COUT is 300 pF. Each MIM has its bottom-plate capacitance in the top-level netlist (0.67 pF, from the metal-3 area and fringe values of the kit's extraction rules).
 
@@ -47,7 +47,7 @@ The flying capacitors are 100 pF cap_mim_m3_1 and COUT is 300 pF. Each MIM has i
 | SWi2 | C2B, VIN | pfet_01v8_lvt 240/0.5, body VIN | phase 2 | driver, 0 / VIN |
 | SWvout | C1T, VOUT | pfet_01v8_lvt 300/0.5, body VOUT | phase 2 | sw_vout, v(C2T) / VOUT |
 
-Every transistor has L of at least 0.5 um. At that length the halo implant no longer lifts the nfet_01v8_lvt threshold, and an off pfet_01v8_lvt at ff_hot leaks 3.3 nA per um instead of 42 nA at 0.35 um. The NMOS ground switches and SWi1 (which has 2 VIN of drive) are made strong, because they hardly leak. The lvt PMOS switches are no wider than Vout at ss_cold needs, because at ff_hot each leaks about a quarter of its on current at ss_cold, whatever its width. `doc/losses.md` splits the input energy of a cycle by device at each corner (`make losses`), `doc/switches.md` gives each switch's on-resistance and off current (`make switches`), and `doc/sizing.md` records every sizing tried.
+Every transistor has L of at least 0.5 um. At that length the halo implant no longer lifts the nfet_01v8_lvt threshold, and an off pfet_01v8_lvt at ff_hot leaks 3.3 nA per um instead of 42 nA at 0.35 um. The NMOS ground switches and SWi1 (which has 2 VIN of drive) are made strong, because they hardly leak. The lvt PMOS switches are no wider than Vout at ss_cold needs, because at ff_hot SWvout leaks about a quarter of its on current at ss_cold and the others about a tenth, whatever their width. `doc/losses.md` splits the input energy of a cycle by device at each corner (`make losses`), `doc/switches.md` gives each switch's on-resistance and off current (`make switches`), and `doc/sizing.md` records every sizing tried.
 
 The highest node is C1T, with the SWvdd1 gate on it. With no load it reaches 1.785 V at tt and VIN 0.6 V and 1.742 V at ff_hot (`signoff sim signoff/tahboost.toml noload --corner tt --at vdd=0.6`, and `--corner ff_hot`, extracted core), against the 1.8 V rating of the devices. VIN must therefore stay at or under 0.6 V.
 
