@@ -48,8 +48,8 @@ Findings on the plan
      - SWvout is driven by the voltage on C1, not by VIN. At ss_cold C1 loses
        90 mV in phase 2, so its source-gate voltage falls to about 0.41 V.
      - serious
-     - SWvout is twice as wide as the switches driven from VIN (W 320 um).
-       Its gate charge is recycled into C2, so the width costs little power.
+     - SWvout is wider than the switches driven from VIN (W 300 um against
+       240 um). Its gate charge is recycled into C2, so the width costs little power.
      - row ``vout_min`` at ss_cold; the switches bench prints its
        on-resistance with the loaded drive (VIN less 80 mV).
    * - 4
@@ -82,9 +82,10 @@ Findings on the plan
        about VIN, so a minimum M2 needs 0.2 us or more against a dead time of
        107 ns.
      - moderate
-     - M2 is one eighth of M1 (W 20 um). At ss, 0.5 V, 0 C the gate of M1
-       reaches 90 % of its node in 15 ns. The dead time is counted from the
-       fall of P1D.
+     - M2 is W 20 um. In the first cut (M1 160 um) the gate of M1 reached
+       90 % of its node in 15 ns at ss, 0.5 V, 0 C; the converter bench now
+       prints the whole turn-off from P1D (``off_vdd1_ns``). The dead time
+       is counted from the fall of P1D.
      - row ``startup_mismatch`` (10 seeds at ss_cold); ``qrev_pc``.
 
 Cases from a second reading
