@@ -49,7 +49,7 @@ Findings on the plan
        90 mV in phase 2, so its source-gate voltage falls to about 0.41 V.
      - serious
      - SWvout is wider than the switches driven from VIN (W 300 um against
-       240 um). Its gate charge is recycled into C2, so the width costs little power.
+       240 um). Its gate charge is returned to C2 rather than to ground.
      - row ``vout_min`` at ss_cold; the switches bench prints its
        on-resistance with the loaded drive (VIN less 80 mV).
    * - 4
