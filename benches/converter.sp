@@ -125,15 +125,13 @@ let off_vout_ns = 1e9*(vout_off - p1_rise)
 let p1d_delay_ns = 1e9*(p1d_rise - p1_rise)
 
 * slowest turn-off of each edge and the worse margin
-* The larger of a and b is (a + b + |a - b|)/2. compose would read a list of
-* negative numbers as one difference, so it is not used here.
-let off_ground = (off_gnd1_ns + off_gnd2_ns + abs(off_gnd1_ns - off_gnd2_ns))/2
-let off_vdd = (off_vdd1_ns + off_vdd2_ns + abs(off_vdd1_ns - off_vdd2_ns))/2
-let off_phase1_ns = (off_ground + off_vdd + abs(off_ground - off_vdd))/2
-let off_phase2_ns = (off_i1_ns + off_i2_ns + abs(off_i1_ns - off_i2_ns))/2
-let margin_phase1 = dead_p1d_p2b_ns - 2*off_phase1_ns
-let margin_phase2 = dead_p2b_p1_ns - 2*off_phase2_ns
-let dead_margin_ns = (margin_phase1 + margin_phase2 - abs(margin_phase1 - margin_phase2))/2
+* compose would read a list of negative numbers as one difference, so the
+* larger and smaller of two figures are written out.
+define larger(a, b) (a + b + abs(a - b))/2
+define smaller(a, b) (a + b - abs(a - b))/2
+let off_phase1_ns = larger(larger(off_gnd1_ns, off_gnd2_ns), larger(off_vdd1_ns, off_vdd2_ns))
+let off_phase2_ns = larger(off_i1_ns, off_i2_ns)
+let dead_margin_ns = smaller(dead_p1d_p2b_ns - 2*off_phase1_ns, dead_p2b_p1_ns - 2*off_phase2_ns)
 print dead_p1d_p2b_ns dead_p2b_p1_ns p1d_delay_ns off_gnd1_ns off_gnd2_ns off_vdd1_ns off_vdd2_ns
 print off_i1_ns off_i2_ns off_vout_ns off_phase1_ns off_phase2_ns dead_margin_ns
 

@@ -46,10 +46,8 @@ meas tran peak_vout max v(vout) from=$&start to=$&stop
 meas tran peak_c1t max v(xdut.c1t) from=$&start to=$&stop
 meas tran peak_gate_vdd1 max v(xdut.xcore.gate_vdd1) from=$&start to=$&stop
 meas tran peak_gate_vout max v(xdut.xcore.gate_vout) from=$&start to=$&stop
-let node_max = peak_vout
-let node_max = (peak_c1t gt node_max)*peak_c1t + (peak_c1t le node_max)*node_max
-let node_max = (peak_gate_vdd1 gt node_max)*peak_gate_vdd1 + (peak_gate_vdd1 le node_max)*node_max
-let node_max = (peak_gate_vout gt node_max)*peak_gate_vout + (peak_gate_vout le node_max)*node_max
+define larger(a, b) (a + b + abs(a - b))/2
+let node_max = larger(larger(peak_vout, peak_c1t), larger(peak_gate_vdd1, peak_gate_vout))
 
 let pin_uw = 1e6*(energy_in - energy_stored)/(stop - start)
 print pin_uw vout_noload node_max
