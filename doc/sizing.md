@@ -45,7 +45,7 @@ Single 10 um pfet_01v8_lvt devices set the length of each PMOS switch. The figur
 
 Going from L 0.5 to 1 um cuts the off current for a given on current 2.6 times, but costs 7.7 times the gate area. The SWvout gate charge is drawn from VOUT in phase 1 and returned to C2T, so it leaves the output like leakage does. The SWvdd1 gate charge is drawn from C1T. For every PMOS switch the sum of the two is least near L 0.5 um, and the runs below bear that out. SWi1 has 2 VIN of drive, so it takes L 1 um at little cost.
 
-Each variant below is the converter bench on the schematic at ss_cold with VIN 0.5 V (vout_min) and at ff_hot with VIN 0.55 V (efficiency), both at 2 uA and 250 kHz (`signoff sim signoff/tahboost.toml converter --corner ss_cold --at vdd=0.5` and `--corner ff_hot --at vdd=0.55`, on a copy of the netlists with the sizes changed). Widths are in um at L 0.5 um unless an L is given. Base is the start of this attempt with SWi1 at 40/1 and the ground switches at 150 um.
+Each variant below is the converter bench on the schematic at ss_cold with VIN 0.5 V (vout_min) and at ff_hot with VIN 0.55 V (efficiency), both at 2 uA and 250 kHz (`signoff sim signoff/tahboost.toml converter --corner ss_cold --at vdd=0.5` and `--corner ff_hot --at vdd=0.55`, on a copy of the netlists with the sizes changed). Widths are in um at L 0.5 um unless an L is given. The variants were run only at these two corners, where the trade lies; tt was run for the kept sizes below, and for the later steps in the table after them. Base is the start of this attempt with SWi1 at 40/1 and the ground switches at 150 um.
 
 | variant | Vout at ss_cold, 0.5 V (V) | efficiency at ff_hot (%) |
 |---|---|---|
