@@ -8,7 +8,7 @@ PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 SIGNOFF_FLAGS ?= -j $(shell nproc)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout-gds layout layout-png sim-typ start noload switches losses crossings summary test clean
+.PHONY: all netlist layout-gds layout layout-png sim-typ start noload switches losses crossings model sweep summary test clean
 
 all: netlist
 
@@ -95,6 +95,18 @@ crossings: netlist
 	    grep -E "^($$bench |row )" build/crossing.log | grep -v '^switches.*|'; echo '```'; } >> build/crossings.md; \
 	done; done
 	mv build/crossings.md doc/crossings.md
+
+# real-number model against the transistors at every corner
+# signoff sim exits 1 when a row is missed, which model_efficiency (a stretch
+# row) is at ff_hot. A run that gave no figure, or any other exit, fails.
+model: netlist layout-gds
+	signoff sim signoff/tahboost.toml model --out build/model > build/model.log 2>&1; status=$$?; \
+	grep -E '^(model |row )' build/model.log; \
+	if [ $$status -gt 1 ] || grep -qE 'exited with|gave no value' build/model.log; then cat build/model.log >&2; exit 1; fi
+
+# model efficiency over VIN and load at every corner, written to doc/sweep.md
+sweep: netlist layout-gds
+	$(PYTHON) scripts/sweep.py
 
 # results table of the last sign-off run into README.md
 summary:

@@ -59,7 +59,7 @@ set groups = ( sw_gnd1 sw_gnd2 sw_vdd1 sw_vdd2 sw_i1 sw_i2 sw_vout
 
 save v(vin) i(vpin) v(vout) i(vload) @c.xdut.xcout.c1[i] @c.xdut.cwire_vout[i]
 + v(clk) v(xdut.p1) v(xdut.p1d) v(xdut.p2b) v(xdut.c1b) v(xdut.c2b) v(xdut.c2t)
-+ @c.xdut.cbottom1[i] @c.xdut.cbottom2[i]
++ @c.xdut.xflying.cbottom1[i] @c.xdut.xflying.cbottom2[i]
 + v(xdut.xcore.gate_vout) v(xdut.xcore.gate_gnd1) @c.xdut.xcore.xswvout.xc1.c1[i]
 let odd = 1
 foreach word $devices
@@ -110,8 +110,8 @@ let reverse = (v(clk) gt half)*(1 - phase2)*(1 - phase1d)
 * bottom plates
 * The plate currents are taken out of the switches that carry them while on:
 * the ground switches in phase 1, SWi1 and SWi2 in phase 2.
-let plate1 = @c.xdut.cbottom1[i]
-let plate2 = @c.xdut.cbottom2[i]
+let plate1 = @c.xdut.xflying.cbottom1[i]
+let plate2 = @c.xdut.xflying.cbottom2[i]
 let power_plates_gnd1 = -v(xdut.c1b)*plate1*phase1
 let power_plates_gnd2 = -v(xdut.c2b)*plate2*phase1d
 let power_plates_i1 = (v(xdut.c2t) - v(xdut.c1b))*plate1*phase2

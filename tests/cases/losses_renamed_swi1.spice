@@ -51,6 +51,11 @@ vgate g vss 1
 xc1 g kick output_cap
 .ends
 
+.subckt flying_stub C1B C2B VSS
+cbottom1 C1B VSS 1p
+cbottom2 C2B VSS 1p
+.ends
+
 .subckt tahboost VIN VOUT VSS CLK
 
 iin VIN VSS 20u
@@ -69,8 +74,7 @@ vc1b C1B VSS 0.1
 vc2b C2B VSS pulse(0 0.3 600n 100n 100n 500n 1u)
 rc1t C1T VSS 1meg
 rc2t C2T VSS 1meg
-cbottom1 C1B VSS 1p
-cbottom2 C2B VSS 1p
+xflying C1B C2B VSS flying_stub
 
 xcore VSS core
 
