@@ -113,6 +113,11 @@ let vdd2_off_na = 1e9*abs(i(vc2t))
 echo vdd2_off_na = $&vdd2_off_na
 set vdd2_off_na = "$&vdd2_off_na"
 
+* SWvdd gates against their own nodes
+define larger(a, b) (a + b + abs(a - b))/2
+let vdd_gate_lag_mv = 1e3*larger(v(c1t) - v(xcore.gate_vdd1), v(c2t) - v(xcore.gate_vdd2))
+echo vdd_gate_lag_mv = $&vdd_gate_lag_mv
+
 * the same figures as a table for the documents
 echo "| switch | on-resistance (kOhm) | off current (nA) |"
 echo "|---|---|---|"
