@@ -33,7 +33,7 @@ These come from `signoff run signoff/tahboost.toml` (the bench at each corner is
 
 ngspice drops the temperature coefficient of res_xhigh_po, so the delays at 0 C and 70 C are a simulation estimate. With the high resistor corner at ss, 0 C and VIN 0.5 V the dead times grow to 312 and 324 ns, over the 200 ns that the project's rows allow (`doc/crossings.md`, listed in `signoff/pending`). The converter bench also prints the dead times that the core sees and the slowest switch turn-off of each edge. The dead time is at least twice that turn-off at tt and ff_hot, but not at ss_cold, where the lvt gates run in weak inversion (`doc/failures/dead-time-margin-ss-cold.md`).
 
-The flying capacitors are 100 pF cap_mim_m3_1 and COUT is 300 pF. Each MIM has its bottom-plate capacitance in the top-level netlist (0.67 pF, from the metal-3 area and fringe values of the kit's extraction rules).
+The flying capacitors are 100 pF cap_mim_m3_1 and COUT is 300 pF. C1 and C2 form the block tahboost_flying (`spice/tahboost_flying.spice`) with their bottom-plate capacitance (0.67 pF each, from the metal-3 area and fringe values of the kit's extraction rules) and plate wiring.
 
 ## Switches
 
@@ -56,6 +56,43 @@ The highest node is C1T, with the SWvdd1 gate on it. With no load it reaches 1.7
 The core (the seven switches, their gate control and the six drivers) is drawn by `layout/tahboost_core.tcl` from the PDK's own device generators, and takes 17,168 um2. It passes DRC and LVS in `signoff run signoff/tahboost_core.toml`, and sign-off simulates its extraction in every row that names the extracted core. The MIM capacitors and the phase generator are not drawn. `doc/layout.md` describes the floorplan and the wells.
 
 ![tahboost_core](doc/tahboost_core.png)
+
+## Model
+
+`model/tahboost.sv` is a real-number SystemVerilog model of the converter in steady state, for Icarus. It starts from the series-parallel output equation: VOUT is 3 VIN less the charge that the stack delivers per cycle times the output impedance of the two-phase redistribution. Each phase settles exponentially through its switches (C1 and C2 through SWvdd and SWgnd in phase 1, the stack through SWi1, SWi2 and SWvout in phase 2), so the impedance runs from 2/(C f) at low clock rates to 14 times the switch resistance at high ones. The bottom plates and top plates, the gate charge per cycle, the SWvout gate charge that VOUT gives and C2 gets back, and the off current of every switch are terms of their own. The off currents of SWvout, SWvdd1 and SWvdd2 grow with the voltage across them, so VOUT is found by bisection. The model gives VOUT, the input current and the efficiency for a VIN, load and clock.
+
+The model bench (`scripts/model_bench.py`, bench `model`) takes every parameter from block runs at the corner of the run, on the same extracted core:
+
+| parameter | block run |
+|---|---|
+| on-resistance and off current of each switch | `benches/switches.sp` |
+| SWvout off current with VIN and 2 VIN across | `benches/model_leakage.sp` |
+| C1 and C2, parasitic capacitance of C1T, C1B, C2T and C2B, SWvout gate charge | `benches/model_flying.sp` |
+| gate charge per cycle, phase-generator charge, their standing currents, phase lengths | `benches/model_drive.sp` at 25 and 250 kHz |
+
+It then runs the model, runs the converter bench at 2 uA and 250 kHz at the corner's VIN, and prints `vout_error_pct` for the row model_agreement and `efficiency_min_pct`, the lowest model efficiency from 0.2 to 3 uA with the clock at 125 kHz per uA, for the stretch row model_efficiency. `make model` runs it at every corner, and `make sweep` runs it over VIN 0.5, 0.55 and 0.6 V at every corner into `doc/sweep.md`.
+
+At 2 uA and 250 kHz the model agrees with the extracted core within 0.6 % at every corner and VIN (`make sweep`, `doc/sweep.md`):
+
+| corner | VIN | VOUT, model | VOUT, extracted core | error | efficiency, model | efficiency, extracted core | lowest model efficiency, 0.2 to 3 uA at 0.55 V |
+|---|---|---|---|---|---|---|---|
+| tt | 0.55 V | 1.455 V | 1.459 V | 0.21 % | 66.9 % | 67.3 % | 63.9 % |
+| ss_cold | 0.5 V | 1.179 V | 1.179 V | 0.06 % | 62.0 % | 63.3 % | 65.5 % |
+| ff_hot | 0.6 V | 1.503 V | 1.495 V | 0.57 % | 39.2 % | 38.4 % | 6.5 % |
+
+The stretch row model_efficiency (60 %) is met at tt and ss_cold and missed at ff_hot, where the off currents of the PMOS switches take most of the input at light load, as they do in the transistors (efficiency_light, 7.6 %). At ff_hot and 0.2 uA the model still overstates that leakage a little (6.4 % at VIN 0.6 V against 7.6 % from the extracted core), because the off currents of SWvdd1 and SWvdd2 take the slope of SWvout's (`doc/failures/model-light-load-leakage.md`).
+
+## Planted faults
+
+Three faults are planted by sign-off in a copy of the project, each from a patch under `tests/faults/`:
+
+| fault | slip | caught by |
+|---|---|---|
+| `vdd_inverter_from_vin` | the sw_vdd inverter supplied from VIN instead of its own node, in the schematic and the layout alike, so that LVS still matches | row vdd_gate_lag of the switches bench: the SWvdd gate sits 2 VIN below its node in phase 2 |
+| `flying_10pf` | C1 drawn as 10 pF instead of 100 pF | row model_agreement: the model's output impedance rises about five times, and the load takes more charge from C1 than C1 holds at VIN |
+| `joined_nwell` | one n-well under SWvdd1 and SWvdd2 | LVS of tahboost_core (`signoff/tahboost_core.toml`) |
+
+No logic is synthesised, because the phase generator is a transistor circuit at VIN, where no standard-cell library is characterised. There is therefore no logic fault.
 
 ## Results
 
@@ -93,13 +130,14 @@ make sim-typ    # netlists the xschem cells and runs the whole converter at tt, 
 make test       # the project's own tests, then signoff run on every configuration in signoff/
 ```
 
-`make start` runs the start-up bench at tt and `make noload` the no-load bench. `make layout` draws the core and signs it off, and `make layout-png` draws its picture. `make switches`, `make losses` and `make crossings` write `doc/switches.md`, `doc/losses.md` and `doc/crossings.md`, and `make summary` copies the last sign-off table into this file. Any bench runs at any corner with `signoff sim signoff/tahboost.toml BENCH --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`.
+`make start` runs the start-up bench at tt and `make noload` the no-load bench. `make model` runs the model bench at every corner, and `make sweep` writes `doc/sweep.md`. `make layout` draws the core and signs it off, and `make layout-png` draws its picture. `make switches`, `make losses` and `make crossings` write `doc/switches.md`, `doc/losses.md` and `doc/crossings.md`, and `make summary` copies the last sign-off table into this file. Any bench runs at any corner with `signoff sim signoff/tahboost.toml BENCH --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`.
 
 The project needs:
 - `signoff`, the sign-off command (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice (one thread a run), xschem, and the sky130A PDK under `$PDK_ROOT`.
 - Magic, netgen and KLayout, which sign-off runs for the layout, and the klayout Python module under `$PYTHON_EXE` for the picture.
-- Python 3 with pytest, for the tests of the bench measurements.
+- Icarus Verilog (iverilog and vvp), for the model.
+- Python 3 with pytest, for the tests of the bench measurements and the model.
 
 `.ci/run` installs what it can from the package registries, checks for the rest, and runs `make test`.
 
@@ -108,10 +146,11 @@ The project needs:
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells sw_vdd, sw_vout, driver and tahboost_nog, netlisted by the Makefile into `build/` |
-| `spice/` | hand-written levels above them: tahboost_core and the top level tahboost |
+| `spice/` | hand-written levels above them: tahboost_core, the flying capacitors tahboost_flying and the top level tahboost |
+| `model/` | the real-number SystemVerilog model and the testbench that runs it over a list of points |
 | `layout/` | the Magic script that draws tahboost_core |
-| `benches/` | ngspice testbenches: converter, startup, noload, nog, switches, losses, and the corners of `make crossings` |
+| `benches/` | ngspice testbenches: converter, startup, noload, nog, switches, losses, the model's block runs (model_*), and the corners of `make crossings` |
 | `signoff/` | sign-off configurations, the locked limits, and the pending list |
-| `scripts/` | the loss table, the layout picture and the README results |
-| `tests/` | tests of the bench measurements on stand-in circuits (`tests/cases/`), and the planted layout fault (`tests/faults/`) |
+| `scripts/` | the model bench, the sweep, the loss table, the layout picture and the README results |
+| `tests/` | tests of the bench measurements on stand-in circuits and of the model with known answers (`tests/cases/`), and the planted faults (`tests/faults/`) |
 | `doc/` | design review, failure notes, sizing attempts, loss table, switch table, crossings and layout |
