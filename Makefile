@@ -8,7 +8,7 @@ PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 SIGNOFF_FLAGS ?= -j $(shell nproc)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout-gds layout layout-png sim-typ start noload switches losses crossings summary test clean
+.PHONY: all netlist layout-gds layout layout-png plots sim-typ start noload switches losses crossings summary test clean
 
 all: netlist
 
@@ -33,6 +33,11 @@ layout: netlist layout-gds
 # picture of the drawn core for doc/, committed
 layout-png: layout-gds
 	$(PYTHON_KLAYOUT) scripts/layout_png.py
+
+# plots of doc/datasheet.md, committed, from the waveform and converter benches
+# on the extracted core and the model sweep in doc/sweep.md (needs matplotlib)
+plots: netlist layout-gds
+	$(PYTHON) scripts/datasheet_plots.py
 
 # whole converter at tt, 0.55 V, 2 uA, 250 kHz
 sim-typ: netlist

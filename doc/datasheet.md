@@ -1,0 +1,148 @@
+# tahboost datasheet
+
+tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 for the always-on domain of a wearable chip. It takes a 0.5 to 0.6 V thermoelectric or photovoltaic cell on VIN and makes a rail near 1.4 V on VOUT at microamps, clocked by the host's always-on oscillator. At the typical corner, with 0.55 V in, 2 uA out and a 250 kHz clock, the extracted core gives 1.459 V at 67.3 % efficiency, with the phase generator and the gate drive counted, and starts from zero in 23.6 cycles (`signoff run signoff/tahboost.toml -j 2`, results below).
+
+Two 100 pF flying capacitors (C1, C2) charge in parallel from VIN while P1 is high, and are stacked on VIN while P2B is low, so C1T reaches 3 VIN and SWvout passes the charge to the 300 pF output capacitor. The switches above VIN drive their own gates: the gates of SWvdd1 and SWvdd2 rise only to their own capacitor node, and the gate of SWvout swings between C2T (2 VIN) and VOUT and gives its charge back to C2. Everything runs from VIN, so the converter starts by itself with its load connected. The README describes the design in more detail.
+
+Unless a figure says otherwise, it comes from ngspice on the extracted tahboost_core, with the phase generator (tahboost_nog) and the MIM capacitors as schematic. The phase generator and the capacitors are not drawn yet.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VIN | supply input | harvester cell, 0.5 to 0.6 V. It also supplies the phase generator and the drivers. |
+| VOUT | output | about 3 VIN less the drop under load. COUT (300 pF) is inside the block. |
+| VSS | ground | |
+| CLK | input | 50 % square wave at VIN level, 25 to 375 kHz |
+
+The drawn core (tahboost_core) has the ports VIN, VOUT, VSS, C1T, C1B, C2T, C2B, P1, P1D and P2B. C1, C2 and COUT go on C1T/C1B, C2T/C2B and VOUT/VSS, with the bottom (metal-3) plate on C1B, C2B and VSS.
+
+## Operating conditions
+
+| parameter | min | typical | max | unit |
+|---|---|---|---|---|
+| VIN | 0.5 | 0.55 | 0.6 | V |
+| temperature | 0 | 27 | 70 | C |
+| CLK frequency | 25 | 250 | 375 | kHz |
+| load current, with the clock at 125 kHz per uA | 0.2 | 2 | 3 | uA |
+
+Every testbench feeds VIN from a 10 Ohm source with 1 nF at the pin, drives CLK through 10 kOhm with 20 ns edges, and loads VOUT with a current sink that holds its value above 0.2 V. The corners are tt (0.55 V, 27 C), ss_cold (ss, 0.5 V, 0 C, low resistors and capacitors) and ff_hot (ff, 0.6 V, 70 C, high resistors and capacitors). A row that names its own VIN overrides the corner's.
+
+## Absolute maximum ratings
+
+| parameter | max | unit |
+|---|---|---|
+| VIN | 0.6 | V |
+| any node, VOUT included | 1.8 | V |
+
+Every device is a 1.8 V device. The highest node is C1T (3 VIN), with the SWvdd1 gate on it, and it is highest with no load. With VIN at 0.6 V it reaches 1.785 V at tt and 1.742 V at ff_hot (node_max of `signoff sim signoff/tahboost.toml noload --corner tt --at vdd=0.6` and of `signoff sim signoff/tahboost.toml noload --corner ff_hot`, extracted core). VIN must therefore stay at or under 0.6 V.
+
+## Results at each corner
+
+From the last `signoff run signoff/tahboost.toml -j 2`, on the extracted core. The figures with a row come from that run's `spec/values.csv`, and the ripple and the reverse charge from the converter bench's logs in the same run (`build/signoff/tahboost/spec/converter/CORNER.../run.log`). Sign-off labels every value "schematic" in this configuration, because the phase generator has no layout. The rows are the specification's, except the three dead-time rows, which are the project's own. The clock is 250 kHz and the load 2 uA unless a line says otherwise.
+
+| figure | row | limit | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| Vout at VIN 0.55 V | function | at least 1.30 | 1.459 | 1.428 | 1.357 | V |
+| Vout at VIN 0.5 V | vout_min | at least 1.15 | 1.311 | 1.179 | 1.218 | V |
+| efficiency at VIN 0.55 V | efficiency_typ, efficiency | at least 65 at tt, 55 at every corner | 67.3 | 67.2 | 39.6, missed | % |
+| efficiency at 0.2 uA, 25 kHz, VIN of the corner | efficiency_light | at least 50 | 63.5 | 68.4 | 7.6, missed | % |
+| output ripple at VIN 0.55 V, last cycle | | | 24.7 | 22.0 | 40.7 | mV |
+| reverse charge from VOUT at VIN 0.55 V, per cycle | | | 0.99 | 0.83 | 6.43 | pC |
+| start-up to 90 % of final Vout, VIN of the corner | startup | at most 100 | 23.6 | 44.0 | 18.6 | cycles |
+| start-up over 10 mismatch samples | startup_mismatch | at most 100 | | 43.0 to 45.0 | | cycles |
+| start-up at VIN 0.4 V, 0.2 uA, 25 kHz | startup_low (stretch) | at most 100 | 22.6 | | | cycles |
+| input power with no load, VIN of the corner | noload_power | at most 1.5 | 1.257 | | | uW |
+| dead time, P1D falling to P2B falling, 25 and 250 kHz | dead_time_phase1_end | at most 200 | 110.9, 110.9 | 151.6, 151.6 | 80.1, 80.0 | ns |
+| dead time, P2B rising to P1 rising, 25 and 250 kHz | dead_time_phase2_end | at most 200 | 115.9, 116.1 | 180.3, 180.3 | 74.0, 74.0 | ns |
+| dead time less twice the slowest switch turn-off, VIN 0.55 V | dead_time_margin | at least 0 | 6.4 | -269.3, missed | 31.2 | ns |
+
+At ff_hot efficiency misses both its rows, at 2 uA and at light load, because the lvt PMOS switches leak at 70 C on the fast corner (see Losses below). At ss_cold the dead time is shorter than twice the slowest switch turn-off, because the lvt gates run in weak inversion there. All three rows are listed in signoff/pending with their attempts.
+
+### Load at the typical corner
+
+These come from the converter bench at tt and VIN 0.55 V, with the clock scaled at 125 kHz per uA (`signoff sim signoff/tahboost.toml converter --corner tt --at vdd=0.55 --at iload=0.2e-6 --at fclk=25e3`, and so on for each load, extracted core). These are the transistor points of the efficiency plot below.
+
+| load (uA) | clock (kHz) | Vout (V) | efficiency (%) | ripple (mV) |
+|---|---|---|---|---|
+| 0.2 | 25 | 1.451 | 63.5 | 28.4 |
+| 0.5 | 62.5 | 1.457 | 66.6 | 26.6 |
+| 1 | 125 | 1.458 | 67.2 | 25.7 |
+| 2 | 250 | 1.459 | 67.3 | 24.7 |
+| 3 | 375 | 1.458 | 67.3 | 23.8 |
+
+The slow-switching output resistance falls as the clock rises, so scaling the clock with the load keeps the drop across it, and Vout, nearly constant.
+
+## Model
+
+The real-number SystemVerilog model (`make model`) takes the switch resistance, the bottom-plate fraction and the gate charge per cycle from block runs at each corner, and is held to the transistors on Vout at 2 uA.
+
+## Efficiency over load and VIN
+
+The curves come from the real-number model over the grid of `make sweep` (doc/sweep.md), with the transistor points of the table above as markers.
+
+![efficiency against load](efficiency_load.png)
+
+Model efficiency at VIN 0.55 V with the clock at 125 kHz per uA, from doc/sweep.md (`make sweep`), and the five converter runs of the table above at tt (extracted core) as markers, drawn by `make plots`.
+
+![efficiency against VIN](efficiency_vin.png)
+
+Model efficiency at 2 uA and 250 kHz against VIN, from doc/sweep.md (`make sweep`), drawn by `make plots`.
+
+## Output ripple
+
+COUT carries the load while P1 is high and is recharged from C1 as phase 2 begins, so VOUT is a sawtooth at the clock frequency. At tt, 0.55 V, 2 uA and 250 kHz its peak-to-peak ripple is 24.8 mV over the two cycles drawn below (ripple_mv of the waveforms bench) and 24.7 mV over the last cycle of the converter bench (results above). The small steps of a few millivolts fall on the edges of P1.
+
+![output ripple](ripple.png)
+
+VOUT over the last two of 42 cycles at tt, 0.55 V, 2 uA, 250 kHz, from `signoff sim signoff/tahboost.toml waveforms --corner tt` (extracted core), drawn by `make plots`.
+
+## Gate swings
+
+The gates of SWvdd1 and SWvdd2 are pulled to VSS while P1D is high and follow their own capacitor node while it is low, so each switch turns off as a diode. The gate of SWvout sits at VOUT in phase 1 and falls to C2T in phase 2. Its swing is VOUT less 2 VIN, about 0.5 V, and is the only gate charge that goes back into the converter.
+
+![gate swings](gate_swings.png)
+
+The three self-controlled gates with their own nodes, and the phases at the core's inputs, over the last two of 42 cycles at tt, 0.55 V, 2 uA, 250 kHz (`signoff sim signoff/tahboost.toml waveforms --corner tt`, extracted core, drawn by `make plots`).
+
+The converter bench prints each swing over the last cycle at VIN 0.55 V, 2 uA, 250 kHz (from the same `signoff run signoff/tahboost.toml -j 2` as the results above, extracted core):
+
+| gate | swings between | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|---|
+| SWvdd1 | VSS and C1T | 1.629 | 1.625 | 1.561 | V |
+| SWvdd2 | VSS and C2T | 1.088 | 1.085 | 1.059 | V |
+| SWvout | C2T and VOUT | 0.480 | 0.442 | 0.434 | V |
+
+## Start-up
+
+The converter starts from all nodes at zero with its load connected, because every block runs from VIN. In the plot below VOUT begins to rise when VIN passes about 0.4 V at tt, and at ss_cold only once VIN has reached 0.5 V. It reaches 90 % of its final Vout in 23.6 cycles at tt, 44.0 at ss_cold and 18.6 at ff_hot, against 100 cycles (the startup row in the results above).
+
+![start-up](startup.png)
+
+VIN ramps from zero over 10 clock cycles with 2 uA connected and every node at zero, at tt (0.55 V) and ss_cold (0.5 V), from `signoff sim signoff/tahboost.toml startup_waveform --corner tt` and `--corner ss_cold` (extracted core), drawn by `make plots`.
+
+## Losses
+
+`doc/losses.md` splits the input energy of a cycle by device and by phase, on the schematic (`make losses`, which runs the losses bench with `--schematic` at the four points below). Its lines add up to the input. The table below groups them, the switch lines being summed over the seven switches, as shares of the input energy in %.
+
+| part | tt, 0.55 V, 2 uA, 250 kHz | ss_cold, 0.55 V, 2 uA, 250 kHz | ff_hot, 0.55 V, 2 uA, 250 kHz | ff_hot, 0.6 V, 0.2 uA, 25 kHz |
+|---|---|---|---|---|
+| load | 70.2 | 70.3 | 41.4 | 8.2 |
+| conduction of the closed switches | 14.6 | 15.9 | 18.8 | 43.8 |
+| leakage of the open switches | 0.9 | 0.2 | 25.3 | 31.7 |
+| gate drive | 7.9 | 7.4 | 10.7 | 16.5 |
+| bottom plates | 5.4 | 5.7 | 2.9 | 0.6 |
+| reverse charge through SWvout | 0.5 | 0.0 | 0.7 | 0.0 |
+| phase generator | 0.3 | 0.3 | 0.6 | 1.2 |
+
+At tt and ss_cold the conduction of the switches, their gate drive and the bottom plates take most of what the load does not. At ff_hot the open lvt PMOS switches leak a quarter of the input away, SWvout and SWvdd1 most (9.5 % and 8.2 %), and that is why efficiency misses its row there. Note that the schematic gives 70.5 % at tt where the extracted core gives 67.3 %.
+
+## Area
+
+The drawn core (the seven switches, their gate control, the six drivers and the kick capacitor) takes 17,168 um2 (tahboost_core.area_um2 of `signoff run signoff/tahboost_core.toml`). The capacitors are larger by far. C1 and C2 are 223.45 um squares of cap_mim_m3_1 and COUT a 387.15 um square (spice/tahboost.spice), about 0.25 mm2 together, and sit over their own metal-3 plates. `doc/layout.md` describes the floorplan.
+
+![tahboost_core](tahboost_core.png)
+
+## Plots
+
+The PNG files in doc/ are drawn by `make plots` (scripts/datasheet_plots.py, with matplotlib), which runs the benches named under each plot with `--out build/plots/NAME`, two at a time, and reads the model sweep from doc/sweep.md.
