@@ -1,6 +1,6 @@
 # tahboost
 
-tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 for a wearable chip's always-on domain. It takes a 0.5 to 0.6 V thermoelectric or photovoltaic cell and makes a rail near 1.4 V at microamps. At the typical corner, 0.55 V in, 2 uA out and 250 kHz, the extracted core gives 1.459 V at 67.3 % efficiency, with the phase generator and gate drive counted, and starts in 23.6 cycles. At ss_cold with 0.5 V in it holds 1.179 V against the 1.15 V of its row. At ff_hot the PMOS switches leak, and efficiency there is 39.6 % against 55 % (`signoff run signoff/tahboost.toml`, results below).
+tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 for a wearable chip's always-on domain. It takes a 0.5 to 0.6 V thermoelectric or photovoltaic cell and makes a rail near 1.4 V at microamps. At the typical corner, 0.55 V in, 2 uA out and 250 kHz, the extracted core gives 1.459 V at 67.3 % efficiency, with the phase generator and gate drive counted, and starts in 23.6 cycles. At ss_cold with 0.5 V in it holds 1.179 V against the 1.15 V of its row. At ff_hot the PMOS switches leak, and efficiency there is 39.6 % against 55 % (`signoff run signoff/tahboost.toml`, results below). `doc/datasheet.md` is the datasheet for integrating the block.
 
 ```
          CLK (VIN level)
@@ -113,12 +113,13 @@ layout. Worst is the worst value over the corners and mismatch samples that the 
 | clock cycles from all nodes at zero, Vin ramping under 2 uA at 250 kHz, to 90 % of final Vout | at most 100 | 43.961 | cycles | ss_cold fclk=250000.0 iload=2e-06 | 18.554 | 43.961 | met on the schematic |
 | the start-up row over fixed-seed mismatch samples at slow and 0 C | at most 100 | 44.967 | cycles | ss_cold fclk=250000.0 iload=2e-06 sample 2 | 42.963 | 44.967 | met on the schematic |
 | input power with no load at 250 kHz, typical corner | at most 1.5 | 1.2569 | uW | tt fclk=250000.0 | 1.2569 | 1.2569 | met on the schematic |
-| magnitude of the model's Vout error against the transistors at 2 uA, 250 kHz, Vin of the corner | at most 3 |  | % |  |  |  | not measured |
+| magnitude of the model's Vout error against the transistors at 2 uA, 250 kHz, Vin of the corner | at most 3 | 0.57483 | % | ff_hot | 0.062351 | 0.57483 | met on the schematic |
 | start-up at Vin 0.4 V with 0.2 uA and 25 kHz, typical corner | at most 100 | 22.551 | cycles | tt fclk=25000.0 iload=2e-07 vdd=0.4 | 22.551 | 22.551 | met on the schematic (stretch) |
-| lowest model efficiency at Vin 0.55 V from 0.2 to 3 uA, clock scaled with load from 25 to 375 kHz | at least 60 |  | % |  |  |  | not measured (stretch) |
+| lowest model efficiency at Vin 0.55 V from 0.2 to 3 uA, clock scaled with load from 25 to 375 kHz | at least 60 | 6.4662 | % | ff_hot vdd=0.55 | 6.4662 | 65.463 | missed on the schematic (stretch) |
 | dead time from P1D falling to P2B falling, with the six drivers as load, every corner | at most 200 | 151.6 | ns | ss_cold fclk=25000.0 | 80.04 | 151.6 | met on the schematic |
 | dead time from P2B rising to P1 rising, with the six drivers as load, every corner | at most 200 | 180.31 | ns | ss_cold fclk=250000.0 | 74 | 180.31 | met on the schematic |
 | dead time less twice the slowest switch turn-off, worse edge, in the converter at Vin 0.55 V, 2 uA, 250 kHz, every corner | at least 0 | -269.3 | ns | ss_cold fclk=250000.0 iload=2e-06 vdd=0.55 | -269.3 | 31.2 | missed on the schematic |
+| SWvdd gate below its own node in phase 2 at no load, worse of SWvdd1 and SWvdd2, every corner | at most 50 | 7.853e-05 | mV | ff_hot | 2.2551e-06 | 7.853e-05 | met |
 <!-- /results -->
 
 ## Set-up and use
@@ -130,14 +131,14 @@ make sim-typ    # netlists the xschem cells and runs the whole converter at tt, 
 make test       # the project's own tests, then signoff run on every configuration in signoff/
 ```
 
-`make start` runs the start-up bench at tt and `make noload` the no-load bench. `make model` runs the model bench at every corner, and `make sweep` writes `doc/sweep.md`. `make layout` draws the core and signs it off, and `make layout-png` draws its picture. `make switches`, `make losses` and `make crossings` write `doc/switches.md`, `doc/losses.md` and `doc/crossings.md`, and `make summary` copies the last sign-off table into this file. Any bench runs at any corner with `signoff sim signoff/tahboost.toml BENCH --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`.
+`make start` runs the start-up bench at tt and `make noload` the no-load bench. `make model` runs the model bench at every corner, and `make sweep` writes `doc/sweep.md`. `make plots` draws the PNG plots of `doc/datasheet.md` from the waveforms, startup_waveform and converter benches on the extracted core and from `doc/sweep.md`. `make layout` draws the core and signs it off, and `make layout-png` draws its picture. `make switches`, `make losses` and `make crossings` write `doc/switches.md`, `doc/losses.md` and `doc/crossings.md`, and `make summary` copies the last sign-off table into this file. Any bench runs at any corner with `signoff sim signoff/tahboost.toml BENCH --corner ss_cold`, on the extracted core, or on the schematic with `--schematic`.
 
 The project needs:
 - `signoff`, the sign-off command (read `signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice (one thread a run), xschem, and the sky130A PDK under `$PDK_ROOT`.
 - Magic, netgen and KLayout, which sign-off runs for the layout, and the klayout Python module under `$PYTHON_EXE` for the picture.
 - Icarus Verilog (iverilog and vvp), for the model.
-- Python 3 with pytest, for the tests of the bench measurements and the model.
+- Python 3 with pytest, for the tests of the bench measurements and the model, and matplotlib (`python3 -m pip install matplotlib`, which brings numpy and Pillow) for the plots and their tests.
 
 `.ci/run` installs what it can from the package registries, checks for the rest, and runs `make test`.
 
@@ -149,8 +150,8 @@ The project needs:
 | `spice/` | hand-written levels above them: tahboost_core, the flying capacitors tahboost_flying and the top level tahboost |
 | `model/` | the real-number SystemVerilog model and the testbench that runs it over a list of points |
 | `layout/` | the Magic script that draws tahboost_core |
-| `benches/` | ngspice testbenches: converter, startup, noload, nog, switches, losses, the model's block runs (model_*), and the corners of `make crossings` |
+| `benches/` | ngspice testbenches: converter, startup, noload, nog, switches, losses, the model's block runs (model_*), the waveforms of the datasheet, and the corners of `make crossings` |
 | `signoff/` | sign-off configurations, the locked limits, and the pending list |
-| `scripts/` | the model bench, the sweep, the loss table, the layout picture and the README results |
+| `scripts/` | the model bench, the sweep, the datasheet plots, the loss table, the layout picture and the README results |
 | `tests/` | tests of the bench measurements on stand-in circuits and of the model with known answers (`tests/cases/`), and the planted faults (`tests/faults/`) |
-| `doc/` | design review, failure notes, sizing attempts, loss table, switch table, crossings and layout |
+| `doc/` | datasheet and its plots, model sweep, design review, failure notes, sizing attempts, loss table, switch table, crossings and layout |

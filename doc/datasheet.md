@@ -75,11 +75,38 @@ The slow-switching output resistance falls as the clock rises, so scaling the cl
 
 ## Model
 
-The real-number SystemVerilog model (`make model`) takes the switch resistance, the bottom-plate fraction and the gate charge per cycle from block runs at each corner, and is held to the transistors on Vout at 2 uA.
+`model/tahboost.sv` is a real-number SystemVerilog model of the converter in steady state, for Icarus (`iverilog -g2012`). Its module `tahboost` has real ports `vin`, `iload` and `fclk` in, and `vout`, `iin` and `efficiency` out, and it is configured with the parameters below through its task `configure(name, value)`. `model/tahboost_tb.sv` runs it over a list of points.
+
+The model is the series-parallel output equation. In phase 1 each flying capacitor recharges towards VIN through its VIN and ground switches, and in phase 2 the stack of VIN, C2 and C1 settles into VOUT through SWi2, SWi1 and SWvout. Each phase settles exponentially, so with R1 and R2 the resistance of each phase and t1, t2 the phase lengths, the drop per coulomb of delivered charge is
+
+    Rout = (x1/(1 - x1))/(C f) for each capacitor + (1/(1 - x2))/(Cs f),   x1 = exp(-t1/(R1 C)),  x2 = exp(-t2/(R2 Cs))
+
+with Cs the series capacitance of C1 and C2. For slow clocks this is the slow-switching limit 2/(C f), 80 kOhm at 250 kHz, and for fast ones 14 times the switch resistance. The charge delivered per cycle is the load's, plus what SWvout lets back from VOUT into C1 in phase 1, plus the SWvout gate charge, which VOUT gives and C2 gets back. The off currents of SWvdd1, SWvdd2 and SWgnd1 drain the stack during phase 2, and the parasitic capacitance of C1B and C1T takes charge from C2 each cycle. The input charge adds the bottom plates (5 Cbp VIN^2 f for equal plates), the gate charge per cycle, the phase generator, and the leakage from VIN to ground. The off currents of SWvout, SWvdd1 and SWvdd2 grow with the voltage across them, so VOUT is found by bisection.
+
+Every parameter comes from block runs that the model bench (`scripts/model_bench.py`) makes at the same corner and VIN, on the extracted core:
+
+| parameter | tt, 0.55 V | ss_cold, 0.5 V | ff_hot, 0.6 V | block run |
+|---|---|---|---|---|
+| C1, C2 | 100.0, 100.0 pF | 88.9, 88.9 pF | 111.6, 111.6 pF | `benches/model_flying.sp` |
+| parasitic capacitance of C1T, C1B, C2T, C2B | 0.68, 0.93, 0.44, 1.03 pF | 0.63, 0.93, 0.47, 1.04 pF | 0.78, 0.86, 0.22, 1.01 pF | `benches/model_flying.sp` |
+| SWvout gate charge per cycle | 0.85 pC | 0.70 pC | 0.88 pC | `benches/model_flying.sp` |
+| on-resistance of SWgnd1, SWvdd1, SWi1, SWi2, SWvout | 0.25, 0.39, 0.39, 0.41, 0.84 kOhm | 1.53, 4.58, 0.69, 5.01, 26.91 kOhm | 0.09, 0.15, 0.29, 0.15, 0.18 kOhm | `benches/switches.sp` |
+| off current of SWvdd1, SWi2, SWvout | 11.1, 7.13, 13.9 nA | 0.108, 0.0603, 0.138 nA | 1710, 1110, 2140 nA | `benches/switches.sp`, `benches/model_leakage.sp` |
+| gate charge per cycle and standing current | 2.17 pC, 6.35 nA | 1.73 pC, -0.354 nA | 3.21 pC, 589 nA | `benches/model_drive.sp` |
+
+These are from `make model` (`signoff sim signoff/tahboost.toml model`), each corner at its own VIN. The drive deck runs at 25 and 250 kHz, and the standing current is the difference of the two charges per cycle. At ss_cold it is below what that split resolves and reads slightly negative. The same runs compare the model with the converter bench at 2 uA and 250 kHz:
+
+| corner | VIN | Vout, model | Vout, extracted core | error (row model_agreement, at most 3 %) | efficiency, model | efficiency, extracted core |
+|---|---|---|---|---|---|---|
+| tt | 0.55 V | 1.455 V | 1.459 V | 0.21 % | 66.9 % | 67.3 % |
+| ss_cold | 0.5 V | 1.179 V | 1.179 V | 0.06 % | 62.0 % | 63.3 % |
+| ff_hot | 0.6 V | 1.503 V | 1.495 V | 0.57 % | 39.2 % | 38.4 % |
+
+The model is within 0.6 % of the transistors on Vout at every corner, and within 1.4 points on efficiency. `doc/sweep.md` gives the same comparison at every VIN. At ff_hot and light load it overstates the leakage a little (6.4 % against 7.6 % at 0.2 uA, 25 kHz and VIN 0.6 V), because the off currents of SWvdd1 and SWvdd2 take the voltage slope of SWvout's.
 
 ## Efficiency over load and VIN
 
-The curves come from the real-number model over the grid of `make sweep` (doc/sweep.md), with the transistor points of the table above as markers.
+The curves come from the real-number model over the grid of `make sweep` (doc/sweep.md), with the transistor points of the table above as markers. At tt and ss_cold the efficiency stays within 64 to 68 % from 0.2 to 3 uA at 0.55 V, because the clock scales with the load and the gate charge, bottom plates and slow-switching drop scale with it. At ss_cold and VIN 0.5 V it falls to 54 % at 3 uA, where the weak switches add their fast-switching drop. At ff_hot the off currents do not scale with the clock, so efficiency falls from 47 % at 3 uA to 6.5 % at 0.2 uA. The stretch row model_efficiency (at least 60 % from 0.2 to 3 uA at 0.55 V) is therefore met at tt (63.9 %) and ss_cold (65.5 %) and missed at ff_hot (6.5 %).
 
 ![efficiency against load](efficiency_load.png)
 
@@ -139,7 +166,7 @@ At tt and ss_cold the conduction of the switches, their gate drive and the botto
 
 ## Area
 
-The drawn core (the seven switches, their gate control, the six drivers and the kick capacitor) takes 17,168 um2 (tahboost_core.area_um2 of `signoff run signoff/tahboost_core.toml`). The capacitors are larger by far. C1 and C2 are 223.45 um squares of cap_mim_m3_1 and COUT a 387.15 um square (spice/tahboost.spice), about 0.25 mm2 together, and sit over their own metal-3 plates. `doc/layout.md` describes the floorplan.
+The drawn core (the seven switches, their gate control, the six drivers and the kick capacitor) takes 17,168 um2 (tahboost_core.area_um2 of `signoff run signoff/tahboost_core.toml`). The capacitors are larger by far. C1 and C2 are 223.45 um squares of cap_mim_m3_1 (spice/tahboost_flying.spice) and COUT a 387.15 um square (spice/tahboost.spice), about 0.25 mm2 together, and sit over their own metal-3 plates. `doc/layout.md` describes the floorplan.
 
 ![tahboost_core](tahboost_core.png)
 
