@@ -94,7 +94,7 @@ Every parameter comes from block runs that the model bench (`scripts/model_bench
 | off current of SWvdd1, SWi2, SWvout | 11.1, 7.13, 13.9 nA | 0.108, 0.0603, 0.138 nA | 1710, 1110, 2140 nA | `benches/switches.sp`, `benches/model_leakage.sp` |
 | gate charge per cycle and standing current | 2.17 pC, 6.35 nA | 1.73 pC, -0.354 nA | 3.21 pC, 589 nA | `benches/model_drive.sp` |
 
-These are from `make model` (`signoff sim signoff/tahboost.toml model`), each corner at its own VIN. The drive deck runs at 25 and 250 kHz, and the standing current is the difference of the two charges per cycle. At ss_cold it is below what that split resolves and reads slightly negative. The same runs compare the model with the converter bench at 2 uA and 250 kHz:
+These are from `make model` (`signoff sim signoff/tahboost.toml model`), each corner at its own VIN. The bottom-plate fraction, the parasitic capacitance of C1B over C1, is 0.93 % at tt, 1.05 % at ss_cold and 0.77 % at ff_hot. The drive deck runs at 25 and 250 kHz, and the standing current is the difference of the two charges per cycle. At ss_cold it is below what that split resolves and reads slightly negative. The same runs compare the model with the converter bench at 2 uA and 250 kHz:
 
 | corner | VIN | Vout, model | Vout, extracted core | error (row model_agreement, at most 3 %) | efficiency, model | efficiency, extracted core |
 |---|---|---|---|---|---|---|
