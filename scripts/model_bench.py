@@ -185,8 +185,9 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    def block(name, figures, **params):
-        deck = compose(ROOT / "benches" / f"{name}.sp", folder, header, netlist, params)
+    def block(name, figures, run=folder, **params):
+        run.mkdir(exist_ok=True)
+        deck = compose(ROOT / "benches" / f"{name}.sp", run, header, netlist, params)
         return simulate(deck, figures)
 
     switches = block("switches", (
@@ -196,12 +197,11 @@ def main():
     leakage = block("model_leakage", ("vout_off_full_na", "vout_off_half_na"))
     flying = block("model_flying", (
         "c1_pf", "c2_pf", "cp_c1t_pf", "cp_c1b_pf", "cp_c2t_pf", "cp_c2b_pf", "vout_gate_pc"))
-    drive = []
-    for clock in DRIVE_CLOCKS:
-        run = folder / f"drive_{clock:.0f}"
-        run.mkdir(exist_ok=True)
-        deck = compose(ROOT / "benches" / "model_drive.sp", run, header, netlist, {"fclk": clock})
-        drive.append(simulate(deck, ("phase1_ns", "phase2_ns", "gate_charge_pc", "nog_charge_pc")))
+    drive = [
+        block("model_drive", ("phase1_ns", "phase2_ns", "gate_charge_pc", "nog_charge_pc"),
+              run=folder / f"drive_{clock:.0f}", fclk=clock)
+        for clock in DRIVE_CLOCKS
+    ]
     model_parameters = parameters(switches, leakage, flying, *drive)
 
     points = [(vdd, ILOAD, FCLK)] + [(vdd, load, load * CLOCK_PER_AMPERE) for load in LOADS]
