@@ -30,7 +30,7 @@ END_LINE = re.compile(r"^\s*\.end\s*$", re.IGNORECASE)
 PARAM_LINE = re.compile(r"^\s*\.param\s", re.IGNORECASE)
 
 
-class BenchError(Exception):
+class BenchError(ValueError):
     """A simulation failed, or a figure is missing or garbled."""
 
 

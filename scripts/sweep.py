@@ -1,18 +1,18 @@
 """Runs the model bench over VIN at every corner and writes doc/sweep.md (`make sweep`)."""
 
 import argparse
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from model_bench import figures_of
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
 VINS = (0.5, 0.55, 0.6)
 LOADS = (0.2, 0.5, 1, 2, 3)
 FIGURES = ("vout_model", "vout_transistors", "vout_error_pct", "efficiency_model_pct", "efficiency_transistors_pct")
-FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 TABLE_HEADER = "| load (uA) | clock (kHz) | Vout (V) | input current (uA) | efficiency (%) |"
 
 
@@ -22,15 +22,9 @@ def command(corner, vin, out):
 
 def read_run(log):
     """Figures and load table of one model bench run, from its command.log."""
-    lines = Path(log).read_text().splitlines()
-    figures = {}
-    for line in lines:
-        match = FIGURE_LINE.match(line.strip())
-        if match and match[1] in FIGURES:
-            figures[match[1]] = float(match[2])
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise ValueError(f"{log}: missing figures: {', '.join(missing)}")
+    text = Path(log).read_text()
+    figures = figures_of(text, FIGURES, log)
+    lines = text.splitlines()
 
     if TABLE_HEADER not in lines:
         raise ValueError(f"{log}: no load table")

@@ -1,6 +1,7 @@
 """Tests of the script that writes doc/sweep.md from the model bench runs."""
 
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,7 @@ import pytest
 from test_benches import CASES
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "sweep.py"
+sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("sweep_script", SCRIPT)
 sweep = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(sweep)
