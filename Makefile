@@ -19,20 +19,28 @@ build/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	$(XSCHEM) -o build -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*" >&2; rm -f $@; exit 1; }
 
+# drawn blocks, one Magic script each under layout/
+LAYOUT_CELLS := tahboost_core
+LAYOUTS := $(LAYOUT_CELLS:%=build/%.gds)
+
+layout-gds: $(LAYOUTS)
+
 # Magic reports a Tcl error and still exits 0, so a layout that was not written
-# counts as a failed script.
-layout-gds:
+# counts as a failed script. Each script is run every time, because the
+# generated devices follow the PDK as well as the script.
+.PHONY: $(LAYOUTS)
+$(LAYOUTS): build/%.gds:
 	@mkdir -p build
-	rm -f build/tahboost_core.gds
-	$(MAGIC) layout/tahboost_core.tcl < /dev/null > build/tahboost_core.magic.log 2>&1 || { tail -5 build/tahboost_core.magic.log >&2; exit 1; }
-	@test -s build/tahboost_core.gds || { grep -i error build/tahboost_core.magic.log >&2; echo "build/tahboost_core.gds: not written" >&2; exit 1; }
+	rm -f $@
+	$(MAGIC) layout/$*.tcl < /dev/null > build/$*.magic.log 2>&1 || { tail -5 build/$*.magic.log >&2; exit 1; }
+	@test -s $@ || { grep -i error build/$*.magic.log >&2; echo "$@: not written" >&2; exit 1; }
 
 layout: netlist layout-gds
 	signoff run signoff/tahboost_core.toml $(SIGNOFF_FLAGS)
 
-# picture of the drawn core for doc/, committed
+# pictures of the drawn blocks for doc/, committed
 layout-png: layout-gds
-	$(PYTHON_KLAYOUT) scripts/layout_png.py
+	$(PYTHON_KLAYOUT) scripts/layout_png.py $(LAYOUT_CELLS)
 
 # plots of doc/datasheet.md, committed, from the waveform and converter benches
 # on the extracted core and the model sweep in doc/sweep.md (needs matplotlib)
