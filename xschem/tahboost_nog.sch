@@ -63,7 +63,7 @@ C {lab_pin.sym} 150 -1320 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {minimum} 250 -1332 0 0 0.2 0.2 {layer=8}
 T {phase 1 NOR, drives P1} 560 -1630 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -1500 0 0 {name=MP1A
-W=3
+W=12
 L=0.5
 nf=1
 mult=1
@@ -83,10 +83,10 @@ N 700 -1500 670 -1500 {lab=CLKB}
 C {lab_pin.sym} 670 -1500 0 0 {name=l11 sig_type=std_logic lab=CLKB}
 N 740 -1500 770 -1500 {lab=VIN}
 C {lab_pin.sym} 770 -1500 0 1 {name=l12 sig_type=std_logic lab=VIN}
-T {series pull-up of P1, W 3 at L 0.5 lifts P1} 870 -1512 0 0 0.2 0.2 {layer=8}
-T {and the SWgnd1 driver at ss_cold} 870 -1494 0 0 0.2 0.2 {layer=8}
+T {series pull-up of P1, W 12: P1 drives the head of the R1 line,} 870 -1512 0 0 0.2 0.2 {layer=8}
+T {whose near end loads a weak stack at ss_cold} 870 -1494 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -1320 0 0 {name=MP1B
-W=3
+W=12
 L=0.5
 nf=1
 mult=1
@@ -290,7 +290,7 @@ T {output, W 1.3 sets the P1D fall against the P2B fall: wider lengthens} 250 -4
 T {the P1D-to-P2B dead time at ss_cold, narrower overlaps the phases at 0.4 V} 250 -414 0 0 0.2 0.2 {layer=8}
 T {phase 2 NOR} 560 -730 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -600 0 0 {name=MP6A
-W=3
+W=12
 L=0.5
 nf=1
 mult=1
@@ -310,9 +310,9 @@ N 700 -600 670 -600 {lab=CLK}
 C {lab_pin.sym} 670 -600 0 0 {name=l67 sig_type=std_logic lab=CLK}
 N 740 -600 770 -600 {lab=VIN}
 C {lab_pin.sym} 770 -600 0 1 {name=l68 sig_type=std_logic lab=VIN}
-T {series pull-up of PH2, as MP1A} 870 -612 0 0 0.2 0.2 {layer=8}
+T {series pull-up of PH2, as MP1A, for the head of R2} 870 -612 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -420 0 0 {name=MP6B
-W=3
+W=12
 L=0.5
 nf=1
 mult=1
@@ -425,9 +425,9 @@ N 1360 -420 1390 -420 {lab=VSS}
 C {lab_pin.sym} 1390 -420 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {output, W 2, its P2B fall ends the P1D-to-P2B dead time} 1490 -432 0 0 0.2 0.2 {layer=8}
 T {delay resistors} 1800 -730 0 0 0.35 0.35 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 -600 0 0 {name=R1A
-L=120
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1960 -600 0 0 {name=R1A
+L=250
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 N 1960 -630 1960 -650 {lab=P1}
@@ -437,9 +437,9 @@ C {lab_pin.sym} 1960 -550 0 1 {name=l90 sig_type=std_logic lab=P1_TAP}
 N 1940 -600 1910 -600 {lab=VSS}
 C {lab_pin.sym} 1910 -600 0 0 {name=l91 sig_type=std_logic lab=VSS}
 T {P1D delay tap} 2110 -612 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 -420 0 0 {name=R1B
-L=660
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1960 -420 0 0 {name=R1B
+L=1700
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 N 1960 -450 1960 -470 {lab=P1_TAP}
@@ -449,9 +449,9 @@ C {lab_pin.sym} 1960 -370 0 1 {name=l93 sig_type=std_logic lab=P1_DLY}
 N 1940 -420 1910 -420 {lab=VSS}
 C {lab_pin.sym} 1910 -420 0 0 {name=l94 sig_type=std_logic lab=VSS}
 T {with R1A sets the P1D-to-P2B dead time} 2110 -432 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1960 -240 0 0 {name=R2
-L=830
-model=res_xhigh_po_0p35
+C {sky130_fd_pr/res_high_po_0p35.sym} 1960 -240 0 0 {name=R2
+L=2500
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 N 1960 -270 1960 -290 {lab=PH2}
@@ -462,9 +462,9 @@ N 1940 -240 1910 -240 {lab=VSS}
 C {lab_pin.sym} 1910 -240 0 0 {name=l97 sig_type=std_logic lab=VSS}
 T {sets the P2B-to-P1 dead time} 2110 -252 0 0 0.2 0.2 {layer=8}
 T {tahboost_nog, non-overlapping two-phase generator} -300 -1780 0 0 0.5 0.5 {}
-T {The dead times come from xhigh_po RC delays. At ss_cold a MOS stage, and each switch turn-off, takes about twice as long at VIN 0.5 V} -300 80 0 0 0.3 0.3 {}
+T {The dead times come from high_po RC delays. At ss_cold a MOS stage, and each switch turn-off, takes about twice as long at VIN 0.5 V} -300 80 0 0 0.3 0.3 {}
 T {as at 0.55 V, so a MOS delay of twice the turn-off at 0.55 V would pass 200 ns at 0.5 V. The RC ramp hardly moves with VIN.} -300 110 0 0 0.3 0.3 {}
 T {P1 is the NOR1 output itself, so no inverter adds a VIN-dependent delay to the P2B-to-P1 dead time. MN5 and MP7 set how the rest of} -300 140 0 0 0.3 0.3 {}
 T {the MOS delay balances between 0.5 and 0.55 V. Every lvt device has L 0.5 um: the PMOS for leakage, the NMOS for its threshold.} -300 170 0 0 0.3 0.3 {}
-T {ngspice drops the temperature coefficient of res_xhigh_po (about -0.25 %/K in the kit's model), so the RC part at 0 C and 70 C is an estimate.} -300 200 0 0 0.3 0.3 {}
+T {We use res_high_po because ngspice keeps its temperature coefficient and drops that of res_xhigh_po, so the delays at 0 and 70 C are simulated.} -300 200 0 0 0.3 0.3 {}
 T {At start-up the output edges outlast the RC delay, and the phase order rests on MP4A and MN5 turning P1D off before MN7 pulls P2B down.} -300 230 0 0 0.3 0.3 {}
