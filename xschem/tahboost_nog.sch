@@ -438,7 +438,7 @@ N 1940 -600 1910 -600 {lab=VSS}
 C {lab_pin.sym} 1910 -600 0 0 {name=l91 sig_type=std_logic lab=VSS}
 T {P1D delay tap} 2110 -612 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1960 -420 0 0 {name=R1B
-L=1700
+L=1850
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -450,7 +450,7 @@ N 1940 -420 1910 -420 {lab=VSS}
 C {lab_pin.sym} 1910 -420 0 0 {name=l94 sig_type=std_logic lab=VSS}
 T {with R1A sets the P1D-to-P2B dead time} 2110 -432 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1960 -240 0 0 {name=R2
-L=2500
+L=2200
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
