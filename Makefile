@@ -20,7 +20,7 @@ build/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*" >&2; rm -f $@; exit 1; }
 
 # drawn blocks, one Magic script each under layout/
-LAYOUT_CELLS := tahboost_core
+LAYOUT_CELLS := tahboost_core tahboost_nog
 LAYOUTS := $(LAYOUT_CELLS:%=build/%.gds)
 
 layout-gds: $(LAYOUTS)

@@ -198,7 +198,7 @@ N 1980 -1320 2010 -1320 {lab=VIN}
 C {lab_pin.sym} 2010 -1320 0 1 {name=l48 sig_type=std_logic lab=VIN}
 T {minimum, keeps P1_TAP light} 2110 -1332 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 -1140 0 0 {name=MN4A
-W=0.5
+W=1.0
 L=0.5
 nf=1
 mult=1
@@ -218,10 +218,10 @@ N 1940 -1140 1910 -1140 {lab=P1_TAP}
 C {lab_pin.sym} 1910 -1140 0 0 {name=l51 sig_type=std_logic lab=P1_TAP}
 N 1980 -1140 2010 -1140 {lab=VSS}
 C {lab_pin.sym} 2010 -1140 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {small, the P1D delay comes} 2110 -1152 0 0 0.2 0.2 {layer=8}
-T {from the P1_TAP ramp} 2110 -1134 0 0 0.2 0.2 {layer=8}
+T {W 1, the P1D delay comes from the P1_TAP ramp,} 2110 -1152 0 0 0.2 0.2 {layer=8}
+T {not from P1DB wiring at ss_cold} 2110 -1134 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 -960 0 0 {name=MN4B
-W=0.5
+W=1.0
 L=0.5
 nf=1
 mult=1
@@ -438,7 +438,7 @@ N 1940 -600 1910 -600 {lab=VSS}
 C {lab_pin.sym} 1910 -600 0 0 {name=l91 sig_type=std_logic lab=VSS}
 T {P1D delay tap} 2110 -612 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1960 -420 0 0 {name=R1B
-L=1850
+L=1650
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -450,7 +450,7 @@ N 1940 -420 1910 -420 {lab=VSS}
 C {lab_pin.sym} 1910 -420 0 0 {name=l94 sig_type=std_logic lab=VSS}
 T {with R1A sets the P1D-to-P2B dead time} 2110 -432 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1960 -240 0 0 {name=R2
-L=2200
+L=1900
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
