@@ -26,14 +26,23 @@ xdut vin vout 0 clk tahboost
 vload vout load 0
 bload load 0 i={iload}*min(max(v(load), 0)/0.2, 1)
 
+* output capacitor current
+* No probe reaches COUT, whose block is extracted with its devices renumbered.
+* A bench copy of its drawn 300 pF, scaled with the kit's MIM corner and held at
+* v(vout), carries the same current. The copy leaves out the kit's edge term
+* (sw_cap_mim_dw), which moves COUT by under 1 % at the MIM corners.
+.param cout={300p*sw_cap_mim_ca/2e-15}
+ecout_copy vout_copy 0 vout 0 1
+ccout_copy vout_copy 0 {cout}
+
 * start near the operating point to shorten settling
-.ic v(vout)={3*vdd-iload*1e5} v(xdut.c1t)={vdd} v(xdut.c2t)={vdd} v(vin)={vdd} v(pin)={vdd}
+.ic v(vout)={3*vdd-iload*1e5} v(vout_copy)={3*vdd-iload*1e5} v(xdut.c1t)={vdd} v(xdut.c2t)={vdd} v(vin)={vdd} v(pin)={vdd}
 .option method=gear
 .tran {0.0025/fclk} {(settle+window)/fclk} uic
 
 .control
 set num_threads=1
-save v(vin) i(vpin) v(vout) i(vload) @c.xdut.xcout.c1[i] @c.xdut.cwire_vout[i]
+save v(vin) i(vpin) v(vout) i(vload) @ccout_copy[i] @c.xdut.cwire_vout[i]
 + v(xdut.p2b) v(xdut.c2t) v(xdut.xcore.gate_vdd1) v(xdut.xcore.gate_vdd2) v(xdut.xcore.gate_vout)
 + v(xdut.p1) v(xdut.p1d) v(xdut.c1t) v(xdut.xcore.gate_gnd1) v(xdut.xcore.gate_gnd2)
 + v(xdut.xcore.gate_i1) v(xdut.xcore.gate_i2)
@@ -48,8 +57,9 @@ let half = vdd/2
 * energy over the window
 let power_in = v(vin)*i(vpin)
 let power_load = v(vout)*i(vload)
-let current_out = i(vload) + @c.xdut.xcout.c1[i] + @c.xdut.cwire_vout[i]
-let power_stored = v(vout)*(@c.xdut.xcout.c1[i] + @c.xdut.cwire_vout[i])
+let current_stored = @ccout_copy[i] + @c.xdut.cwire_vout[i]
+let current_out = i(vload) + current_stored
+let power_stored = v(vout)*current_stored
 let current_back = (abs(current_out) - current_out)/2
 meas tran energy_in integ power_in from=$&start to=$&stop
 meas tran energy_load integ power_load from=$&start to=$&stop

@@ -24,7 +24,18 @@ xdut vin vout 0 clk tahboost
 vload vout load 0
 bload load 0 i={iload}*min(max(v(load), 0)/0.2, 1)
 
-.ic v(vout)={3*vdd-iload*1e5} v(xdut.c1t)={vdd} v(xdut.c2t)={vdd} v(vin)={vdd} v(pin)={vdd}
+* output capacitor current, from a bench copy of COUT as in the converter bench
+.param cout={300p*sw_cap_mim_ca/2e-15}
+ecout_copy vout_copy 0 vout 0 1
+ccout_copy vout_copy 0 {cout}
+
+* bottom plates of C1 and C2
+* The capacitor block's schematic has none, so the bench puts the kit's metal-3
+* estimate on the DUT's plate nets: 51076 um^2 x 12.37 aF/um^2 + 904 um x 40.99 aF/um.
+cbottom1 xdut.c1b 0 0.669p
+cbottom2 xdut.c2b 0 0.669p
+
+.ic v(vout)={3*vdd-iload*1e5} v(vout_copy)={3*vdd-iload*1e5} v(xdut.c1t)={vdd} v(xdut.c2t)={vdd} v(vin)={vdd} v(pin)={vdd}
 .option method=gear
 .tran {0.0025/fclk} {(settle+window)/fclk} uic
 
@@ -57,9 +68,9 @@ set devices = ( sw_gnd1 xcore.xswgnd1.$n sw_gnd2 xcore.xswgnd2.$n
 set groups = ( sw_gnd1 sw_gnd2 sw_vdd1 sw_vdd2 sw_i1 sw_i2 sw_vout
 + gate_gnd1 gate_gnd2 gate_i1 gate_i2 gate_vdd1 gate_vdd2 gate_vout nog )
 
-save v(vin) i(vpin) v(vout) i(vload) @c.xdut.xcout.c1[i] @c.xdut.cwire_vout[i]
+save v(vin) i(vpin) v(vout) i(vload) @ccout_copy[i] @c.xdut.cwire_vout[i]
 + v(clk) v(xdut.p1) v(xdut.p1d) v(xdut.p2b) v(xdut.c1b) v(xdut.c2b) v(xdut.c2t)
-+ @c.xdut.xflying.cbottom1[i] @c.xdut.xflying.cbottom2[i]
++ @cbottom1[i] @cbottom2[i]
 + v(xdut.xcore.gate_vout) v(xdut.xcore.gate_gnd1) @c.xdut.xcore.xswvout.xc1.c1[i]
 let odd = 1
 foreach word $devices
@@ -110,8 +121,8 @@ let reverse = (v(clk) gt half)*(1 - phase2)*(1 - phase1d)
 * bottom plates
 * The plate currents are taken out of the switches that carry them while on:
 * the ground switches in phase 1, SWi1 and SWi2 in phase 2.
-let plate1 = @c.xdut.xflying.cbottom1[i]
-let plate2 = @c.xdut.xflying.cbottom2[i]
+let plate1 = @cbottom1[i]
+let plate2 = @cbottom2[i]
 let power_plates_gnd1 = -v(xdut.c1b)*plate1*phase1
 let power_plates_gnd2 = -v(xdut.c2b)*plate2*phase1d
 let power_plates_i1 = (v(xdut.c2t) - v(xdut.c1b))*plate1*phase2
@@ -121,7 +132,8 @@ let power_plates = power_plates_gnd1 + power_plates_gnd2 + power_plates_i1 + pow
 * reverse charge
 * Charge that SWvout lets back from VOUT in the reverse window runs on through
 * C1 and SWgnd1, so its share of the SWgnd1 loss moves to this line as well.
-let current_out = i(vload) + @c.xdut.xcout.c1[i] + @c.xdut.cwire_vout[i]
+let current_stored = @ccout_copy[i] + @c.xdut.cwire_vout[i]
+let current_out = i(vload) + current_stored
 let current_back = (abs(current_out) - current_out)/2
 let power_reverse_gnd1 = v(xdut.c1b)*current_back*reverse*phase1
 let power_reverse = power_sw_vout*reverse + power_reverse_gnd1
@@ -149,7 +161,7 @@ let power_gate_vout = power_gate_vout + power_kick
 * input, load and output capacitor
 let power_in = v(vin)*i(vpin)
 let power_load = v(vout)*i(vload)
-let power_stored = v(vout)*(@c.xdut.xcout.c1[i] + @c.xdut.cwire_vout[i])
+let power_stored = v(vout)*current_stored
 meas tran energy_in integ power_in from=$&start to=$&stop
 
 * energy per cycle over the window
@@ -176,12 +188,22 @@ foreach switch gnd1 gnd2 vdd1 vdd2 i1 i2 vout
   let remainder_pj = remainder_pj - {$switch}_on_pj - {$switch}_off_pj - {$switch}_gate_pj
 end
 let efficiency_pct = 100*energy_load/(energy_in - energy_stored)
-print input_pj load_pj stored_pj
-+ gnd1_on_pj gnd1_off_pj gnd1_gate_pj gnd2_on_pj gnd2_off_pj gnd2_gate_pj
-+ vdd1_on_pj vdd1_off_pj vdd1_gate_pj vdd2_on_pj vdd2_off_pj vdd2_gate_pj
-+ i1_on_pj i1_off_pj i1_gate_pj i2_on_pj i2_off_pj i2_gate_pj
-+ vout_on_pj vout_off_pj vout_gate_pj
-+ reverse_pj plates_pj nog_pj remainder_pj efficiency_pct
+
+* A plate net that the DUT lacks is made by the bench's own capacitor and stays
+* at 0 V, so the table is printed only if both plates swing.
+meas tran swing_c1b pp v(xdut.c1b) from=$&start to=$&stop
+meas tran swing_c2b pp v(xdut.c2b) from=$&start to=$&stop
+let swing_least = vdd/4
+if swing_c1b > swing_least and swing_c2b > swing_least
+  print input_pj load_pj stored_pj
+  + gnd1_on_pj gnd1_off_pj gnd1_gate_pj gnd2_on_pj gnd2_off_pj gnd2_gate_pj
+  + vdd1_on_pj vdd1_off_pj vdd1_gate_pj vdd2_on_pj vdd2_off_pj vdd2_gate_pj
+  + i1_on_pj i1_off_pj i1_gate_pj i2_on_pj i2_off_pj i2_gate_pj
+  + vout_on_pj vout_off_pj vout_gate_pj
+  + reverse_pj plates_pj nog_pj remainder_pj efficiency_pct
+else
+  echo "error: bottom plate xdut.c1b or xdut.c2b does not swing"
+end
 .endc
 
 .end

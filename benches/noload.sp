@@ -18,13 +18,18 @@ rclock clock_source clk 10k
 
 xdut vin vout 0 clk tahboost
 
-.ic v(vout)={3*vdd} v(xdut.c1t)={vdd} v(xdut.c2t)={vdd} v(vin)={vdd} v(pin)={vdd}
+* output capacitor current, from a bench copy of COUT as in the converter bench
+.param cout={300p*sw_cap_mim_ca/2e-15}
+ecout_copy vout_copy 0 vout 0 1
+ccout_copy vout_copy 0 {cout}
+
+.ic v(vout)={3*vdd} v(vout_copy)={3*vdd} v(xdut.c1t)={vdd} v(xdut.c2t)={vdd} v(vin)={vdd} v(pin)={vdd}
 .option method=gear
 .tran {0.0025/fclk} {(settle+window)/fclk} uic
 
 .control
 set num_threads=1
-save v(vin) i(vpin) v(vout) @c.xdut.xcout.c1[i] @c.xdut.cwire_vout[i]
+save v(vin) i(vpin) v(vout) @ccout_copy[i] @c.xdut.cwire_vout[i]
 + v(xdut.c1t) v(xdut.xcore.gate_vdd1) v(xdut.xcore.gate_vout)
 run
 
@@ -34,7 +39,7 @@ let stop = (settle+window)*period
 
 * energy still going into COUT is not consumed
 let power_in = v(vin)*i(vpin)
-let power_stored = v(vout)*(@c.xdut.xcout.c1[i] + @c.xdut.cwire_vout[i])
+let power_stored = v(vout)*(@ccout_copy[i] + @c.xdut.cwire_vout[i])
 meas tran energy_in integ power_in from=$&start to=$&stop
 meas tran energy_stored integ power_stored from=$&start to=$&stop
 meas tran vout_noload avg v(vout) from=$&start to=$&stop

@@ -50,7 +50,9 @@ from the SWgnd1 gate is dissipated in the SWgnd1 driver and counted there.
 
 Three lines are carved out of the switch lines. The bottom-plate line is the part of
 the on-loss of SWgnd1, SWgnd2, SWi1 and SWi2 that is carried by the bottom-plate
-currents. The reverse-charge line is the dissipation of SWvout from P2B rising to P1D
+currents. The bench puts its own estimate of the bottom plates on C1B and C2B, 0.669 pF each
+from the kit's metal-3 area and fringe values, because the capacitor block's schematic has
+none. The reverse-charge line is the dissipation of SWvout from P2B rising to P1D
 rising (while CLK is high), together with the part of the SWgnd1 loss carried by the
 charge that flows back from VOUT in that window. The charge that C1 takes back in
 phase 1 through SWvdd1 stays in the SWvdd1 line.

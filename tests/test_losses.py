@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from test_benches import BENCHES, CASES, FIGURES, SHORT, BenchError, check, run_bench, run_deck
+from test_benches import BENCHES, CASES, COUT, FIGURES, SHORT, WIRE, BenchError, check, run_bench, run_deck
 
 SWITCHES = ("gnd1", "gnd2", "vdd1", "vdd2", "i1", "i2", "vout")
 PARTS = (
@@ -45,17 +45,29 @@ I2_UW = channel_uw(10, 0.2)
 DRIVER_UW = channel_uw(20, 0.1)
 NOG_UW = channel_uw(10, 0.2)
 
-# 1 pF plate, 0.3 V ramps over 100 ns: 3 uA, around a mean plate voltage of 0.15 V
+# The bench's 0.669 pF bottom plates see 0.3 V ramps over 100 ns, 2.007 uA each.
+# C1B falls from 0.4 V and C2B from 0.3 V in phase 1, and both rise in phase 2
+# with C2T at 1.1 V.
 VIN = 0.55 - 10 * 20e-6
-PLATE_PHASE1_PJ = 3 * 0.15 * 100 * 1e-3
-PLATE_PHASE2_PJ = 3 * (VIN - 0.15) * 100 * 1e-3
+PLATE_UA = 0.669e-12 * 0.3 / 100e-9 * 1e6
+PLATE_GND1_PJ = PLATE_UA * 0.25 * 100 * 1e-3
+PLATE_GND2_PJ = PLATE_UA * 0.15 * 100 * 1e-3
+PLATE_I1_PJ = PLATE_UA * (1.1 - 0.25) * 100 * 1e-3
+PLATE_I2_PJ = 2 * PLATE_UA * (VIN - 0.15) * 100 * 1e-3
+
+# VOUT rises at 5 mV/us and falls by 10 mV in the 50 ns from P1 rising to P1D
+# rising, where CLK is high. COUT and the wire load then give 66.3 uA, of which
+# the 2 uA load takes 2, and the rest runs back through SWgnd1 with C1B at 0.4 V.
+RAMP_UA = 1e6 * (COUT + WIRE) * 5e3
+BACK_UA = 1e6 * (COUT + WIRE) * 0.01 / 50e-9 - RAMP_UA - 2
+REVERSE_PJ = 0.4 * BACK_UA * 50 * 1e-3
 
 
 def test_leaky_switch_split(stand_in):
     # SWgnd1 conducts in phase 1 and leaks with 0.1 V of overdrive after it
     check(
         stand_in,
-        gnd1_on_pj=GND1_UW * PHASE1_NS * 1e-3,
+        gnd1_on_pj=GND1_UW * PHASE1_NS * 1e-3 - PLATE_GND1_PJ - REVERSE_PJ,
         gnd1_off_pj=LEAK_UW * (1000 - PHASE1_NS) * 1e-3,
     )
 
@@ -63,7 +75,7 @@ def test_leaky_switch_split(stand_in):
 def test_phase2_switch_split(stand_in):
     check(
         stand_in,
-        i2_on_pj=I2_UW * PHASE2_NS * 1e-3 - PLATE_PHASE2_PJ,
+        i2_on_pj=I2_UW * PHASE2_NS * 1e-3 - PLATE_I2_PJ,
         i2_off_pj=0,
     )
 
@@ -72,30 +84,58 @@ def test_delayed_phase_split(stand_in):
     # SWgnd2 conducts all the time, and P1D sets its on share
     check(
         stand_in,
-        gnd2_on_pj=GND2_UW * PHASE1D_NS * 1e-3 - PLATE_PHASE1_PJ,
+        gnd2_on_pj=GND2_UW * PHASE1D_NS * 1e-3 - PLATE_GND2_PJ,
         gnd2_off_pj=GND2_UW * (1000 - PHASE1D_NS) * 1e-3,
     )
 
 
 def test_bottom_plates(stand_in):
-    check(stand_in, plates_pj=PLATE_PHASE1_PJ + PLATE_PHASE2_PJ)
+    # SWi1 is idle, so its on line is only the plate share taken out of it
+    check(
+        stand_in,
+        plates_pj=PLATE_GND1_PJ + PLATE_GND2_PJ + PLATE_I1_PJ + PLATE_I2_PJ,
+        i1_on_pj=-PLATE_I1_PJ,
+    )
 
 
 def test_gate_drive_and_phase_generator(stand_in):
     check(stand_in, i1_gate_pj=DRIVER_UW, nog_pj=NOG_UW, gnd1_gate_pj=0, vout_gate_pj=0)
 
 
+def test_reverse_charge(stand_in):
+    check(stand_in, reverse_pj=REVERSE_PJ)
+
+
 def test_idle_lines(stand_in):
-    idle = {f"{switch}_{line}_pj": 0 for switch in ("vdd1", "vdd2", "i1", "vout") for line in ("on", "off")}
-    check(stand_in, reverse_pj=0, stored_pj=0, **idle)
+    idle = {f"{switch}_{line}_pj": 0 for switch in ("vdd1", "vdd2", "vout") for line in ("on", "off")}
+    check(stand_in, i1_off_pj=0, **idle)
+
+
+# output from 1.50 V to 1.52 V over the four cycles of the window
+STORED_PJ = 1e12 * 0.5 * (COUT + WIRE) * (1.52**2 - 1.5**2) / 4
+
+
+def test_output_capacitor(stand_in):
+    check(stand_in, stored_pj=STORED_PJ)
 
 
 def test_input_load_and_remainder(stand_in):
+    # the dip takes 10 mV for 150 ns on average from the load's voltage
     energy_in = VIN * 20
-    energy_load = 1.5 * 2
-    check(stand_in, input_pj=energy_in, load_pj=energy_load, efficiency_pct=100 * energy_load / energy_in)
+    energy_load = (1.51 - 0.01 * 0.15) * 2
+    check(
+        stand_in, input_pj=energy_in, load_pj=energy_load,
+        efficiency_pct=100 * energy_load / (energy_in - STORED_PJ),
+    )
     parts = sum(stand_in[name] for name in PARTS)
     check(stand_in, remainder_pj=energy_in - parts)
+
+
+@pytest.mark.parametrize("case", ["losses_no_c1b.spice", "losses_no_c2b.spice"])
+def test_missing_plate_net_fails(tmp_path, case):
+    # The bench's bottom-plate capacitor on the missing net then makes a net of its own.
+    with pytest.raises(BenchError, match=r"xdut\.c1b or xdut\.c2b does not swing"):
+        run_bench(tmp_path, "losses.sp", case, **SHORT)
 
 
 def test_renamed_device_fails(tmp_path):

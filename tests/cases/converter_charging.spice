@@ -4,7 +4,7 @@
 
 .subckt tahboost VIN VOUT VSS CLK
 
-iin VIN VSS 20u
+iin VIN VSS 60u
 rclk CLK VSS 1meg
 vp2b P2B VSS pulse(0.55 0 50n 10n 10n 440n 1u)
 
@@ -14,7 +14,7 @@ vout VOUT VSS pwl(0 1.3 8u 1.5)
 * gates slow from 6 us
 xcore VSS core_stub slow_from=6e-6 slow_until=1
 
-xcout VOUT VSS output_cap
+cout VOUT VSS 300p
 cwire_vout VOUT VSS 40p
 
 xphases P1 P1D C1T C2T VSS phase_stub

@@ -19,9 +19,9 @@ bout VOUT VSS v = 1.5 - (time < 4e-6 ? 0.2 : (time < 6e-6 ? 0.04 : 0.02))*v(dip)
 * gates slow up to 6 us
 xcore VSS core_stub slow_until=6e-6
 
-* The wire load is made comparable to COUT, so that either current left out
-* of the sums shows in the figures.
-xcout VOUT VSS output_cap
+* COUT is a plain capacitor of the value the bench assumes at tt. The wire load
+* is made large, so that its current left out of the sums shows in the figures.
+cout VOUT VSS 300p
 cwire_vout VOUT VSS 40p
 
 xphases P1 P1D C1T C2T VSS phase_stub

@@ -48,20 +48,19 @@ xm1 vss idle_pfet
 xm2 vss idle_pfet
 xm3 vss idle_nfet
 vgate g vss 1
-xc1 g kick output_cap
-.ends
-
-.subckt flying_stub C1B C2B VSS
-cbottom1 C1B VSS 1p
-cbottom2 C2B VSS 1p
+xc1 g kick mim_cap
 .ends
 
 .subckt tahboost VIN VOUT VSS CLK
 
 iin VIN VSS 20u
 rclk CLK VSS 1meg
-vout VOUT VSS 1.5
-xcout VOUT VSS output_cap
+* output
+* VOUT rises by 5 mV every cycle, falls by 10 mV from 100 to 150 ns and
+* recovers by 400 ns.
+vdip dip VSS pulse(0 1 100n 50n 250n 1p 1u)
+bout VOUT VSS v = 1.48 + 5e3*time - 0.01*v(dip)
+cout VOUT VSS 300p
 cwire_vout VOUT VSS 40p
 
 * phases: P1 from 100 to 400 ns, P1D from 150 to 400 ns, P2B low from 500 to 950 ns
@@ -69,12 +68,13 @@ vp1 P1 VSS pulse(0 0.55 100n 1p 1p 300n 1u)
 vp1d P1D VSS pulse(0 0.55 150n 1p 1p 250n 1u)
 vp2b P2B VSS pulse(0.55 0 500n 1p 1p 450n 1u)
 
-* C2B rises by 0.3 V from 600 to 700 ns and falls back from 200 to 300 ns
-vc1b C1B VSS 0.1
+* plates
+* The bottom-plate capacitors come from the bench. C1B and C2B each rise by
+* 0.3 V from 600 to 700 ns and fall back from 200 to 300 ns.
+vc1b C1B VSS pulse(0.1 0.4 600n 100n 100n 500n 1u)
 vc2b C2B VSS pulse(0 0.3 600n 100n 100n 500n 1u)
 rc1t C1T VSS 1meg
-rc2t C2T VSS 1meg
-xflying C1B C2B VSS flying_stub
+vc2t C2T VSS 1.1
 
 xcore VSS core
 

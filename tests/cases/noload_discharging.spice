@@ -12,7 +12,7 @@ vout VOUT VSS pwl(0 1.7 8u 1.5)
 
 xcore VSS peak_core vdd1_peak=1.7 vout_peak=1.62
 
-xcout VOUT VSS output_cap
+cout VOUT VSS 300p
 cwire_vout VOUT VSS 40p
 
 * C1T peaks at 6 us, after a spike before the window

@@ -12,7 +12,7 @@ vout VOUT VSS pwl(0 1.7 8u 1.5)
 
 xcore VSS peak_core vdd1_peak=1.6 vout_peak=1.8
 
-xcout VOUT VSS output_cap
+cout VOUT VSS 300p
 cwire_vout VOUT VSS 40p
 
 vc1t C1T VSS pwl(0 1.55 2u 1.55 2.01u 2.5 2.1u 2.5 2.11u 1.55 6u 1.55 6.01u 1.65 6.1u 1.65 6.11u 1.55)

@@ -12,7 +12,7 @@ vout VOUT VSS pwl(0 1.7 8u 1.5)
 
 xcore VSS peak_core vdd1_peak=1.7 vout_peak=1.62
 
-xcout VOUT VSS output_cap
+cout VOUT VSS 300p
 
 rc1t C1T VSS 1meg
 rc2t C2T VSS 1meg

@@ -1,7 +1,7 @@
 * Parts shared by the stand-ins, for a 1 MHz clock
 
-* output capacitor, with the inner name c1 of the kit's MiM capacitor
-.subckt output_cap top bottom
+* MiM capacitor, with the kit's inner name c1
+.subckt mim_cap top bottom
 c1 top bottom 60p
 .ends
 

@@ -1,0 +1,20 @@
+* Converter stand-in without the VOUT wire capacitance, 1 MHz clock
+
+.include stand_in_parts.spice
+
+.subckt tahboost VIN VOUT VSS CLK
+
+iin VIN VSS 60u
+rclk CLK VSS 1meg
+vp2b P2B VSS pulse(0.55 0 50n 10n 10n 440n 1u)
+
+* output rises by 25 mV every cycle
+vout VOUT VSS pwl(0 1.3 8u 1.5)
+
+xcore VSS core_stub
+
+cout VOUT VSS 300p
+
+xphases P1 P1D C1T C2T VSS phase_stub
+
+.ends
