@@ -18,21 +18,21 @@ vp2b p2b 0 {vdd}
 * move together and each node takes its parasitic charge. The ramps are fast
 * so that no switch conducts for long while its gate catches up with its
 * node. At 2.5 us C1T, and at 3 us C2T, rise by 0.1 V alone, which charges C1
-* and then C2.
+* and then C2 through their bottom plates.
 vc1t c1t 0 pwl(0 {vdd} 0.5u {vdd} 0.51u {3*vdd} 1.5u {3*vdd} 1.51u {vdd} 2.5u {vdd} 2.51u {vdd+0.1})
 vc1b c1b 0 pwl(0 0 0.5u 0 0.51u {2*vdd} 1.5u {2*vdd} 1.51u 0)
 vc2t c2t 0 pwl(0 {vdd} 0.5u {vdd} 0.51u {2*vdd} 1.5u {2*vdd} 1.51u {vdd} 3u {vdd} 3.01u {vdd+0.1})
 vc2b c2b 0 pwl(0 0 0.5u 0 0.51u {vdd} 1.5u {vdd} 1.51u 0)
 
 xcore vin vout 0 c1t c1b c2t c2b p1 p1d p2b tahboost_core
-xflying c1t c1b c2t c2b 0 tahboost_flying
+xcaps c1t c1b c2t c2b vout 0 tahboost_caps
 
 .option method=gear
 .tran 0.5n 3.2u 0 0.5n
 
 .control
 set num_threads=1
-save i(vc1t) i(vc1b) i(vc2t) i(vc2b) @c.xflying.xc1.c1[i] @c.xflying.xc2.c1[i]
+save i(vc1t) i(vc1b) i(vc2t) i(vc2b)
 run
 
 * charge that each node takes on each step
@@ -65,17 +65,23 @@ let cp_c2t_pf = 1e12*down_c2t/vdd
 let cp_c2b_pf = 1e12*up_c2b/vdd
 let vout_gate_pc = 1e12*(down_c2t - up_c2t)
 
-* flying capacitors, from the current through each MIM alone
-meas tran charge_c1 integ @c.xflying.xc1.c1[i] from=2.5u to=2.7u
-meas tran charge_c2 integ @c.xflying.xc2.c1[i] from=3u to=3.2u
-let c1_pf = 1e12*charge_c1/0.1
-let c2_pf = 1e12*charge_c2/0.1
+* flying capacitors
+* The bottom plate gives back the charge that its top plate's step puts on
+* the capacitor, and nothing else moves, so the bottom-plate source sees the
+* whole capacitance between the plates, wiring included. Its settled
+* current over the 200 ns before the step is taken out.
+meas tran step_c1 integ i(vc1b) from=2.5u to=2.7u
+meas tran before_c1 avg i(vc1b) from=2.3u to=2.5u
+meas tran step_c2 integ i(vc2b) from=3u to=3.2u
+meas tran before_c2 avg i(vc2b) from=2.8u to=3u
+let c1_pf = 1e12*(step_c1 - 200n*before_c1)/0.1
+let c2_pf = 1e12*(step_c2 - 200n*before_c2)/0.1
 
-* A probe of a device that does not exist reads as zero.
-if c1_pf > 0 and c2_pf > 0
+* A flying capacitor under 1 pF is taken as missing.
+if c1_pf > 1 and c2_pf > 1
   print c1_pf c2_pf cp_c1t_pf cp_c1b_pf cp_c2t_pf cp_c2b_pf vout_gate_pc
 else
-  echo "error: no charge through xc1 or xc2 of tahboost_flying"
+  echo "error: no capacitance between the plates of C1 or C2"
 end
 .endc
 

@@ -7,7 +7,6 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("tahboost_core", "tahboost_nog")
 MODEL = (ROOT / "model" / "tahboost.sv", ROOT / "model" / "tahboost_tb.sv")
 
 # agreement point and the load range with the clock scaled to it
@@ -55,9 +54,17 @@ def expand(path, cells):
     return lines
 
 
-def compose(deck, folder, header, netlist, params, cells=CELLS):
-    """Writes deck into folder as sign-off lays out a run: its header, parameters, cells, then the deck."""
-    body = expand(deck, cells)
+def supplied_cells(netlist):
+    """Names of the subcircuits that the cells' netlist defines, in lower case."""
+    return {match[1].lower() for match in map(SUBCKT_LINE.match, Path(netlist).read_text().splitlines()) if match}
+
+
+def compose(deck, folder, header, netlist, params):
+    """Writes deck into folder as sign-off lays out a run: its header, parameters, cells, then the deck.
+
+    The deck's own copies of the cells that the netlist supplies are dropped, as sign-off drops them.
+    """
+    body = expand(deck, supplied_cells(netlist))
     while body and not body[-1].strip():
         body.pop()
     if not body or not END_LINE.match(body[-1]):

@@ -195,6 +195,7 @@ def run_vvp(folder):
 # block decks on stand-ins
 
 def test_flying_capacitances(tmp_path):
+    # C1 and C2 from their bottom plates, with the leaks into C1B and C2B taken out
     figures = run_bench(tmp_path, "model_flying.sp", "model_flying_parts.spice")
     check(figures, c1_pf=50, c2_pf=80, cp_c1t_pf=0.3, cp_c1b_pf=0.5, cp_c2t_pf=1.2, cp_c2b_pf=0.7, vout_gate_pc=1.0)
 
@@ -260,6 +261,17 @@ def test_compose_takes_the_corner_and_the_cells(tmp_path):
     assert ".lib" not in deck.read_text()
 
 
+def test_compose_drops_every_cell_that_the_netlist_supplies(tmp_path):
+    # the netlist's 2 and 4 MOhm replace both 1 MOhm copies: 0.25 + 0.125 uA at 0.5 V
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.param vdd=0.5\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tahboost_core a b\nr1 a b 2meg\n.ends\n.SUBCKT Kept a b\nr1 a b 4meg\n.ends\n")
+    deck = model_bench.compose(CASES / "model_compose_deck.sp", tmp_path, header, netlist, {})
+    figures = model_bench.simulate(deck, ("core_current_ua",))
+    check(figures, core_current_ua=0.375 - 0.5)
+
+
 def test_simulate_missing_figure_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* corner\n.param vdd=0.5\n")
@@ -273,5 +285,14 @@ def test_simulate_missing_figure_fails(tmp_path):
 def test_compose_without_end_fails(tmp_path):
     deck = tmp_path / "open.sp"
     deck.write_text("* no end\nr1 a 0 1k\n")
+    (tmp_path / "header.spice").write_text("* corner\n")
+    (tmp_path / "cells.spice").write_text(".subckt tahboost_core a b\nr1 a b 2meg\n.ends\n")
     with pytest.raises(model_bench.BenchError, match="no .end"):
         model_bench.compose(deck, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", {})
+
+
+def test_compose_without_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    with pytest.raises(FileNotFoundError):
+        model_bench.compose(CASES / "model_compose_deck.sp", tmp_path, header, tmp_path / "cells.spice", {})

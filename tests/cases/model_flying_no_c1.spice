@@ -1,7 +1,8 @@
 * Stand-in for the model's capacitor bench whose C1 is missing
 
-.subckt tahboost_flying C1T C1B C2T C2B VSS
+.subckt tahboost_caps C1T C1B C2T C2B VOUT VSS
 c2 C2T C2B 80p
+cout VOUT VSS 300p
 .ends
 
 .subckt tahboost_core VIN VOUT VSS C1T C1B C2T C2B P1 P1D P2B
