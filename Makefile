@@ -20,7 +20,8 @@ build/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*" >&2; rm -f $@; exit 1; }
 
 # drawn blocks, one Magic script each under layout/
-LAYOUT_CELLS := tahboost_core tahboost_nog
+LAYOUT_CELLS := tahboost_core tahboost_nog tahboost_caps
+ANALOG_CONFIGS := $(LAYOUT_CELLS:%=signoff/%.toml)
 LAYOUTS := $(LAYOUT_CELLS:%=build/%.gds)
 
 layout-gds: $(LAYOUTS)
@@ -36,7 +37,7 @@ $(LAYOUTS): build/%.gds:
 	@test -s $@ || { grep -i error build/$*.magic.log >&2; echo "$@: not written" >&2; exit 1; }
 
 layout: netlist layout-gds
-	signoff run signoff/tahboost_core.toml $(SIGNOFF_FLAGS)
+	for config in $(ANALOG_CONFIGS); do signoff run $$config $(SIGNOFF_FLAGS) || exit 1; done
 
 # pictures of the drawn blocks for doc/, committed
 layout-png: layout-gds
@@ -128,7 +129,7 @@ summary:
 test: netlist layout-gds
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/tahboost.toml $(SIGNOFF_FLAGS)
-	signoff run signoff/tahboost_core.toml $(SIGNOFF_FLAGS)
+	for config in $(ANALOG_CONFIGS); do signoff run $$config $(SIGNOFF_FLAGS) || exit 1; done
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

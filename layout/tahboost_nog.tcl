@@ -3,16 +3,16 @@
 # Device sizes: kind, W and L in um, one finger each
 # Every L is 0.5 um, where the lvt NMOS threshold no longer rises with the
 # halo implant and the lvt PMOS leaks a tenth of what it does at 0.35 um.
-dict set size mp0  {pfet_01v8_lvt 0.42 0.5}   ;# minimum, CLKB drives only NOR1
-dict set size mn0  {nfet_01v8_lvt 0.42 0.5}   ;# minimum
+dict set size mp0  {pfet_01v8_lvt 2    0.5}   ;# CLKB drives the 12 um MP1A
+dict set size mn0  {nfet_01v8_lvt 2    0.5}   ;# as MP0
 dict set size mp1a {pfet_01v8_lvt 12   0.5}   ;# P1 pull-up, drives the head of R1A
 dict set size mp1b {pfet_01v8_lvt 12   0.5}   ;# in series with MP1A, as wide
 dict set size mn1a {nfet_01v8_lvt 2.5  0.5}   ;# ends phase 1 against PMOS leakage at 0.3 V
 dict set size mn1b {nfet_01v8_lvt 0.42 0.5}   ;# minimum, keeps PH2_DLY light
 dict set size mp4a {pfet_01v8_lvt 2    0.5}   ;# P1D falls before P2B at 0.4 V
 dict set size mp4b {pfet_01v8_lvt 0.42 0.5}   ;# minimum, keeps P1_TAP light
-dict set size mn4a {nfet_01v8_lvt 1.0  0.5}   ;# the delay is the P1_TAP ramp, not P1DB wiring
-dict set size mn4b {nfet_01v8_lvt 1.0  0.5}   ;# as MN4A
+dict set size mn4a {nfet_01v8_lvt 4.0  0.5}   ;# the delay is the P1_TAP ramp, not P1DB wiring
+dict set size mn4b {nfet_01v8_lvt 4.0  0.5}   ;# as MN4A
 dict set size mp5  {pfet_01v8_lvt 1    0.5}   ;# P1D rise not timing critical
 dict set size mn5  {nfet_01v8_lvt 1.3  0.5}   ;# P1D fall against the P2B fall
 dict set size mp6a {pfet_01v8_lvt 12   0.5}   ;# PH2 pull-up, drives the head of R2

@@ -18,7 +18,7 @@ C {opin.sym} -300 -760 0 0 {name=p6 lab=P2B}
 N -300 -760 -350 -760 {lab=P2B}
 T {input inverter} -60 -1630 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -1500 0 0 {name=MP0
-W=0.42
+W=2
 L=0.5
 nf=1
 mult=1
@@ -38,9 +38,10 @@ N 80 -1500 50 -1500 {lab=CLK}
 C {lab_pin.sym} 50 -1500 0 0 {name=l3 sig_type=std_logic lab=CLK}
 N 120 -1500 150 -1500 {lab=VIN}
 C {lab_pin.sym} 150 -1500 0 1 {name=l4 sig_type=std_logic lab=VIN}
-T {minimum, CLKB drives only NOR1} 250 -1512 0 0 0.2 0.2 {layer=8}
+T {W 2, CLKB drives the 12 um MP1A: a minimum inverter} 250 -1512 0 0 0.2 0.2 {layer=8}
+T {gave a slow, mismatch-bound edge at ss_cold} 250 -1494 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -1320 0 0 {name=MN0
-W=0.42
+W=2
 L=0.5
 nf=1
 mult=1
@@ -60,7 +61,7 @@ N 80 -1320 50 -1320 {lab=CLK}
 C {lab_pin.sym} 50 -1320 0 0 {name=l7 sig_type=std_logic lab=CLK}
 N 120 -1320 150 -1320 {lab=VSS}
 C {lab_pin.sym} 150 -1320 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {minimum} 250 -1332 0 0 0.2 0.2 {layer=8}
+T {as MP0} 250 -1332 0 0 0.2 0.2 {layer=8}
 T {phase 1 NOR, drives P1} 560 -1630 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 -1500 0 0 {name=MP1A
 W=12
@@ -198,7 +199,7 @@ N 1980 -1320 2010 -1320 {lab=VIN}
 C {lab_pin.sym} 2010 -1320 0 1 {name=l48 sig_type=std_logic lab=VIN}
 T {minimum, keeps P1_TAP light} 2110 -1332 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 -1140 0 0 {name=MN4A
-W=1.0
+W=4.0
 L=0.5
 nf=1
 mult=1
@@ -218,10 +219,10 @@ N 1940 -1140 1910 -1140 {lab=P1_TAP}
 C {lab_pin.sym} 1910 -1140 0 0 {name=l51 sig_type=std_logic lab=P1_TAP}
 N 1980 -1140 2010 -1140 {lab=VSS}
 C {lab_pin.sym} 2010 -1140 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {W 1, the P1D delay comes from the P1_TAP ramp,} 2110 -1152 0 0 0.2 0.2 {layer=8}
+T {W 4, the P1D delay comes from the P1_TAP ramp,} 2110 -1152 0 0 0.2 0.2 {layer=8}
 T {not from P1DB wiring at ss_cold} 2110 -1134 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 -960 0 0 {name=MN4B
-W=1.0
+W=4.0
 L=0.5
 nf=1
 mult=1
