@@ -28,37 +28,7 @@ snap internal
 load tahboost_caps -silent
 box values 0 0 0 0
 
-# Coordinates are in um here and go to Magic in internal units, on its grid.
-proc place_box {x0 y0 x1 y1} {
-    box values {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {round([magic::u2i $value])}}]
-}
-
-proc move_to {x y} {
-    move to {*}[lmap value [list $x $y] {expr {round([magic::u2i $value])}}]
-}
-
-proc microns {values} {
-    lmap value $values {magic::i2u $value}
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    place_box $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc cell_bbox {name} {
-    select cell $name
-    microns [box values]
-}
-
-proc layer_bbox {bbox layer} {
-    select clear
-    place_box {*}$bbox
-    select area $layer
-    set result [microns [select bbox]]
-    select clear
-    return $result
-}
+source $root/layout/drawing.tcl
 
 proc label_port {net layer x0 y0 x1 y1} {
     place_box $x0 $y0 $x1 $y1
