@@ -239,3 +239,60 @@ points.
        0.5 um, in the drivers, sw_vdd, sw_vout and the phase generator.
      - rows ``efficiency`` and ``efficiency_light`` at ff_hot; the gate-drive
        lines of the loss table.
+
+Findings on the drawn core, the model and the datasheet
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Every row of ``signoff run signoff/tahboost.toml`` read "on the
+       schematic". The core was extracted, but the phase generator and the
+       MIM capacitors had no layout, and the binding rows ask for the
+       extracted layout.
+     - serious
+     - tahboost_nog and the capacitor block tahboost_caps (C1, C2 and COUT)
+       are drawn by Magic scripts like the core's. Each has its layout key in
+       ``signoff/tahboost.toml`` and a configuration of kind analog of its
+       own. The estimated bottom-plate capacitance and plate wiring of the
+       capacitors give way to their extraction.
+     - DRC and LVS in ``signoff/tahboost_nog.toml`` and
+       ``signoff/tahboost_caps.toml``; the Status column of the results table.
+   * - 19
+     - The phase generator's delays were RC lines of res_xhigh_po, whose
+       temperature coefficient ngspice drops, so the dead times at 0 and
+       70 C were not simulation results. At ss, 0 C, VIN 0.5 V with the high
+       resistor corner they reached 324 and 312 ns against 200 ns.
+     - serious
+     - The lines are res_high_po, whose temperature coefficient ngspice
+       keeps, and the NOR pull-ups that drive them are wider
+       (``doc/failures/nog-high-po-line-loading.md``). The spread of the
+       resistor and capacitor corners is left, so the crossing with the high
+       resistor corner at ss_cold still misses (``signoff/pending``).
+     - the nog bench at every corner; rows ``dead_time_phase1_end``,
+       ``dead_time_phase2_end`` and ``dead_time_margin``; ``make crossings``.
+   * - 20
+     - With no load at VIN 0.6 V the highest node (C1T and the SWvdd1 gate)
+       sits 12 mV under the 1.8 V rating at ss_cold, and no row held it.
+     - moderate
+     - A row of the project's own, ``node_max``, holds the highest node
+       with no load at VIN 0.6 V to 1.8 V at every corner.
+     - row ``node_max``.
+   * - 21
+     - Efficiency at ff_hot is out of reach in the specified gate control.
+       Every PMOS switch is off at zero gate-source voltage and on at VIN of
+       drive, so the window between its on current at ss_cold and its off
+       current at ff_hot is set by pfet_01v8_lvt and its length.
+     - recorded
+     - None in this architecture. Three attempts reach 47.5 % (efficiency)
+       and 12.6 % (efficiency_light) on the schematic. Both rows carry
+       their out_of_reach records in the locked limits.
+     - rows ``efficiency`` and ``efficiency_light``, printed as unmet;
+       ``doc/sizing.md``; ``doc/losses.md``.

@@ -14,10 +14,10 @@ if not table.startswith("| Row |"):
 
 block = (
     "<!-- results: written by `make summary` from build/signoff/tahboost/spec/table.md -->\n"
-    "From the last `signoff run signoff/tahboost.toml`. Every bench there simulates the extracted\n"
-    "tahboost_core, with the phase generator and the MIM capacitors as schematic, and sign-off's\n"
-    "Status column reads \"on the schematic\" for this configuration, whose phase generator has no\n"
-    "layout. Worst is the worst value over the corners and mismatch samples that the row covers.\n\n"
+    "From the last `signoff run signoff/tahboost.toml`. Every row there runs with every block\n"
+    "extracted: tahboost_core, tahboost_nog and tahboost_caps, each from its drawn layout. Only the\n"
+    "wires between the blocks are estimates (spice/tahboost.spice). Worst is the worst value over\n"
+    "the corners and mismatch samples that the row covers.\n\n"
     f"{table}\n"
     "<!-- /results -->"
 )

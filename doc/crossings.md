@@ -15,7 +15,8 @@ The rows are printed as sign-off judges them at that corner, typical-only rows i
 `signoff sim benches/crossings.toml switches --corner ss_cold_rc_high --schematic`
 
 ```
-switches ss_cold_rc_high: ground1_on_kohm=1.4938, ground2_on_kohm=1.4938, vdd1_on_kohm=4.4028, vdd2_on_kohm=4.4029, i1_off_na=0.0022808, i2_off_na=0.039344, vout_off_na=0.078539, i2_on_kohm=4.8147, i1_on_kohm=0.68783, vout_on_kohm=25.639, ground1_off_na=0.011119, ground2_off_na=0.008922, vdd1_off_na=0.063086, vdd2_off_na=0.035535
+switches ss_cold_rc_high: ground1_on_kohm=1.4938, ground2_on_kohm=1.4938, vdd1_on_kohm=4.4028, vdd2_on_kohm=4.4029, i1_off_na=0.0022808, i2_off_na=0.039344, vout_off_na=0.078539, i2_on_kohm=4.8147, i1_on_kohm=0.68783, vout_on_kohm=25.639, ground1_off_na=0.011119, ground2_off_na=0.008922, vdd1_off_na=0.063086, vdd2_off_na=0.035535, vdd_gate_lag_mv=1.3519e-06
+row vdd_gate_lag, met on the schematic: 1.35187e-06 mV (at most 50) at ss_cold_rc_high
 ```
 
 ## nog at ss_cold_rc_high
@@ -23,10 +24,10 @@ switches ss_cold_rc_high: ground1_on_kohm=1.4938, ground2_on_kohm=1.4938, vdd1_o
 `signoff sim benches/crossings.toml nog --corner ss_cold_rc_high --schematic`
 
 ```
-nog ss_cold_rc_high fclk=25000.0: p2b_rise=0.00028012, p1_rise=0.00028043, p1d_rise=0.00028084, p1d_fall=0.00030036, p2b_fall=0.00030068, supply=2.8059e-09, dead_p1d_p2b_ns=323.9, dead_p2b_p1_ns=311.6, p1d_delay_ns=402.2, supply_na=2.8059
-nog ss_cold_rc_high fclk=250000.0: p2b_rise=2.8123e-05, p1_rise=2.8435e-05, p1d_rise=2.8836e-05, p1d_fall=3.036e-05, p2b_fall=3.0684e-05, supply=2.7999e-08, dead_p1d_p2b_ns=323.96, dead_p2b_p1_ns=311.54, p1d_delay_ns=401.63, supply_na=27.999
-row dead_time_phase1_end, missed on the schematic: 323.96 ns (at most 200) at ss_cold_rc_high fclk=250000.0; 2 values from 323.9 to 323.96, 2 outside
-row dead_time_phase2_end, missed on the schematic: 311.6 ns (at most 200) at ss_cold_rc_high fclk=25000.0; 2 values from 311.54 to 311.6, 2 outside
+nog ss_cold_rc_high fclk=25000.0: p2b_rise=0.00028022, p1_rise=0.00028044, p1d_rise=0.0002807, p1d_fall=0.00030041, p2b_fall=0.00030069, supply=4.986e-09, dead_p1d_p2b_ns=280.1, dead_p2b_p1_ns=216.3, p1d_delay_ns=266.7, supply_na=4.986
+nog ss_cold_rc_high fclk=250000.0: p2b_rise=2.822e-05, p1_rise=2.8436e-05, p1d_rise=2.87e-05, p1d_fall=3.0405e-05, p2b_fall=3.0686e-05, supply=4.9686e-08, dead_p1d_p2b_ns=280.14, dead_p2b_p1_ns=216.11, p1d_delay_ns=264.63, supply_na=49.686
+row dead_time_phase1_end, missed on the schematic: 280.14 ns (at most 200) at ss_cold_rc_high fclk=250000.0; 2 values from 280.1 to 280.14, 2 outside
+row dead_time_phase2_end, missed on the schematic: 216.3 ns (at most 200) at ss_cold_rc_high fclk=25000.0; 2 values from 216.11 to 216.3, 2 outside
 ```
 
 ## converter at ss_cold_rc_high
@@ -34,16 +35,16 @@ row dead_time_phase2_end, missed on the schematic: 311.6 ns (at most 200) at ss_
 `signoff sim benches/crossings.toml converter --corner ss_cold_rc_high --schematic`
 
 ```
-converter ss_cold_rc_high fclk=250000.0 iload=2e-06 vdd=0.55: energy_in=3.3104e-10, energy_load=2.3624e-10, energy_stored=7.0966e-13, charge_back=1.7205e-11, vout_average=1.4765, ripple=0.0179, swing_vdd1=1.645, swing_vdd2=1.1033, swing_vout=0.46447, gate_low=1.0142, phase2_start=0.00023842, gate_settled=0.00023861, p2b_rise=0.00023606, p2b_fall=0.00023842, p1_rise=0.00023632, p1d_rise=0.00023654, p1_fall=0.00023809, p1d_fall=0.00023815, gnd1_off=0.00023825, gnd2_off=0.00023827, vdd1_off=0.00023829, vdd2_off=0.00023831, i1_off=0.00023618, i2_off=0.00023617, vout_off=0.00023657, dead_p1d_p2b_ns=266.5, dead_p2b_p1_ns=263, p1d_delay_ns=216.3, off_gnd1_ns=163.7, off_gnd2_ns=117.1 and 13 more
-converter ss_cold_rc_high fclk=250000.0 iload=2e-06 vdd=0.5: energy_in=2.9157e-10, energy_load=1.9537e-10, energy_stored=2.0649e-12, charge_back=1.3051e-11, vout_average=1.221, ripple=0.016881, swing_vdd1=1.4583, swing_vdd2=0.97512, swing_vout=0.34219, gate_low=0.88508, phase2_start=0.00023868, gate_settled=0.00023923, p2b_rise=0.00023612, p2b_fall=0.00023868, p1_rise=0.00023643, p1d_rise=0.00023684, p1_fall=0.00023819, p1d_fall=0.00023836, gnd1_off=0.00023863, gnd2_off=0.00023865, vdd1_off=0.0002387, vdd2_off=0.00023874, i1_off=0.00023638, i2_off=0.00023637, vout_off=0.00023685, dead_p1d_p2b_ns=323.4, dead_p2b_p1_ns=311.7, p1d_delay_ns=401.9, off_gnd1_ns=438.6, off_gnd2_ns=295.5 and 13 more
-converter ss_cold_rc_high fclk=25000.0 iload=2e-07: energy_in=2.9304e-10, energy_load=2.1377e-10, energy_stored=-3.9939e-14, charge_back=1.4987e-11, vout_average=1.3361, ripple=0.021583, swing_vdd1=1.4932, swing_vdd2=0.99794, swing_vout=0.42276, gate_low=0.91431, phase2_start=0.0023807, gate_settled=0.0023812, p2b_rise=0.0023601, p2b_fall=0.0023807, p1_rise=0.0023604, p1d_rise=0.0023608, p1_fall=0.0023802, p1d_fall=0.0023804, gnd1_off=0.0023806, gnd2_off=0.0023807, vdd1_off=0.0023807, vdd2_off=0.0023807, i1_off=0.0023604, i2_off=0.0023604, vout_off=0.002361, dead_p1d_p2b_ns=316, dead_p2b_p1_ns=309, p1d_delay_ns=402, off_gnd1_ns=439, off_gnd2_ns=305 and 13 more
-row function_typ, met on the schematic: 1.476504 V (at least 1.3) at ss_cold_rc_high fclk=250000.0 iload=2e-06 vdd=0.55
-row function, met on the schematic: 1.476504 V (at least 1.3) at ss_cold_rc_high fclk=250000.0 iload=2e-06 vdd=0.55
-row vout_min, met on the schematic: 1.22103 V (at least 1.15) at ss_cold_rc_high fclk=250000.0 iload=2e-06 vdd=0.5
-row efficiency_typ, met on the schematic: 71.51645 % (at least 65) at ss_cold_rc_high fclk=250000.0 iload=2e-06 vdd=0.55
-row efficiency, met on the schematic: 71.51645 % (at least 55) at ss_cold_rc_high fclk=250000.0 iload=2e-06 vdd=0.55
-row efficiency_light, met on the schematic: 72.93883 % (at least 50) at ss_cold_rc_high fclk=25000.0 iload=2e-07
-row dead_time_margin, missed on the schematic: -60.9 ns (at least 0) at ss_cold_rc_high fclk=250000.0 iload=2e-06 vdd=0.55
+converter ss_cold_rc_high fclk=250000.0 iload=2e-06 vdd=0.55: energy_in=3.1359e-10, energy_load=2.3755e-10, energy_stored=8.4533e-13, charge_back=1.7426e-11, vout_average=1.4847, ripple=0.017772, swing_vdd1=1.6591, swing_vdd2=1.1145, swing_vout=0.4712, gate_low=1.0206, phase2_start=0.00023838, gate_settled=0.00023856, p2b_rise=0.00023608, p2b_fall=0.00023838, p1_rise=0.00023628, p1d_rise=0.00023642, p1_fall=0.00023807, p1d_fall=0.00023814, gnd1_off=0.00023825, gnd2_off=0.00023826, vdd1_off=0.00023829, vdd2_off=0.00023832, i1_off=0.0002362, i2_off=0.00023619, vout_off=0.0002365, dead_p1d_p2b_ns=236.7, dead_p2b_p1_ns=201.6, p1d_delay_ns=140.8, off_gnd1_ns=181.7, off_gnd2_ns=118.3 and 13 more
+converter ss_cold_rc_high fclk=250000.0 iload=2e-06 vdd=0.5: energy_in=2.8007e-10, energy_load=2.0049e-10, energy_stored=2.494e-12, charge_back=1.3572e-11, vout_average=1.2531, ripple=0.016157, swing_vdd1=1.4819, swing_vdd2=0.99453, swing_vout=0.36651, gate_low=0.89692, phase2_start=0.00023868, gate_settled=0.00023918, p2b_rise=0.00023622, p2b_fall=0.00023868, p1_rise=0.00023643, p1d_rise=0.0002367, p1_fall=0.00023817, p1d_fall=0.0002384, gnd1_off=0.00023868, gnd2_off=0.0002387, vdd1_off=0.00023876, vdd2_off=0.00023882, i1_off=0.00023648, i2_off=0.00023647, vout_off=0.00023688, dead_p1d_p2b_ns=279.8, dead_p2b_p1_ns=216.1, p1d_delay_ns=265.1, off_gnd1_ns=506.2, off_gnd2_ns=295.7 and 13 more
+converter ss_cold_rc_high fclk=25000.0 iload=2e-07: energy_in=2.7906e-10, energy_load=2.1484e-10, energy_stored=2.1899e-13, charge_back=1.5272e-11, vout_average=1.3427, ripple=0.02145, swing_vdd1=1.5013, swing_vdd2=1.0051, swing_vout=0.42741, gate_low=0.91928, phase2_start=0.0023807, gate_settled=0.0023811, p2b_rise=0.0023602, p2b_fall=0.0023807, p1_rise=0.0023604, p1d_rise=0.0023607, p1_fall=0.0023802, p1d_fall=0.0023804, gnd1_off=0.0023807, gnd2_off=0.0023807, vdd1_off=0.0023808, vdd2_off=0.0023808, i1_off=0.0023605, i2_off=0.0023605, vout_off=0.0023609, dead_p1d_p2b_ns=272, dead_p2b_p1_ns=216, p1d_delay_ns=271, off_gnd1_ns=513, off_gnd2_ns=304 and 13 more
+row function_typ, met on the schematic: 1.484715 V (at least 1.3) at ss_cold_rc_high fclk=250000.0 iload=2e-06 vdd=0.55
+row function, met on the schematic: 1.484715 V (at least 1.3) at ss_cold_rc_high fclk=250000.0 iload=2e-06 vdd=0.55
+row vout_min, met on the schematic: 1.25308 V (at least 1.15) at ss_cold_rc_high fclk=250000.0 iload=2e-06 vdd=0.5
+row efficiency_typ, met on the schematic: 75.95685 % (at least 65) at ss_cold_rc_high fclk=250000.0 iload=2e-06 vdd=0.55
+row efficiency, met on the schematic: 75.95685 % (at least 55) at ss_cold_rc_high fclk=250000.0 iload=2e-06 vdd=0.55
+row efficiency_light, met on the schematic: 77.04707 % (at least 50) at ss_cold_rc_high fclk=25000.0 iload=2e-07
+row dead_time_margin, missed on the schematic: -126.7 ns (at least 0) at ss_cold_rc_high fclk=250000.0 iload=2e-06 vdd=0.55
 ```
 
 ## switches at ff_hot_low_vin
@@ -51,7 +52,8 @@ row dead_time_margin, missed on the schematic: -60.9 ns (at least 0) at ss_cold_
 `signoff sim benches/crossings.toml switches --corner ff_hot_low_vin --schematic`
 
 ```
-switches ff_hot_low_vin: ground1_on_kohm=0.28126, ground2_on_kohm=0.28495, vdd1_on_kohm=0.22601, vdd2_on_kohm=0.23084, i1_off_na=37.191, i2_off_na=963.14, vout_off_na=1804.1, i2_on_kohm=0.23474, i1_on_kohm=0.43126, vout_on_kohm=0.32079, ground1_off_na=2.9173, ground2_off_na=2.493, vdd1_off_na=1443.4, vdd2_off_na=842.09
+switches ff_hot_low_vin: ground1_on_kohm=0.28126, ground2_on_kohm=0.28495, vdd1_on_kohm=0.22601, vdd2_on_kohm=0.23084, i1_off_na=37.191, i2_off_na=963.14, vout_off_na=1804.1, i2_on_kohm=0.23474, i1_on_kohm=0.43126, vout_on_kohm=0.32079, ground1_off_na=2.9173, ground2_off_na=2.493, vdd1_off_na=1443.4, vdd2_off_na=842.09, vdd_gate_lag_mv=0.00010043
+row vdd_gate_lag, met on the schematic: 0.000100428 mV (at most 50) at ff_hot_low_vin
 ```
 
 ## nog at ff_hot_low_vin
@@ -59,10 +61,10 @@ switches ff_hot_low_vin: ground1_on_kohm=0.28126, ground2_on_kohm=0.28495, vdd1_
 `signoff sim benches/crossings.toml nog --corner ff_hot_low_vin --schematic`
 
 ```
-nog ff_hot_low_vin fclk=25000.0: p2b_rise=0.00028003, p1_rise=0.0002801, p1d_rise=0.00028018, p1d_fall=0.00030004, p2b_fall=0.00030012, supply=4.3669e-08, dead_p1d_p2b_ns=83.1, dead_p2b_p1_ns=74.9, p1d_delay_ns=74.1, supply_na=43.669
-nog ff_hot_low_vin fclk=250000.0: p2b_rise=2.8027e-05, p1_rise=2.8102e-05, p1d_rise=2.8176e-05, p1d_fall=3.004e-05, p2b_fall=3.0123e-05, supply=7.7538e-08, dead_p1d_p2b_ns=83.04, dead_p2b_p1_ns=74.94, p1d_delay_ns=74.07, supply_na=77.538
-row dead_time_phase1_end, met on the schematic: 83.1 ns (at most 200) at ff_hot_low_vin fclk=25000.0; 2 values from 83.04 to 83.1
-row dead_time_phase2_end, met on the schematic: 74.94 ns (at most 200) at ff_hot_low_vin fclk=250000.0; 2 values from 74.9 to 74.94
+nog ff_hot_low_vin fclk=25000.0: p2b_rise=0.00028003, p1_rise=0.00028009, p1d_rise=0.00028013, p1d_fall=0.00030005, p2b_fall=0.00030012, supply=5.6706e-08, dead_p1d_p2b_ns=72, dead_p2b_p1_ns=55.4, p1d_delay_ns=45, supply_na=56.706
+nog ff_hot_low_vin fclk=250000.0: p2b_rise=2.8034e-05, p1_rise=2.8089e-05, p1d_rise=2.8134e-05, p1d_fall=3.0047e-05, p2b_fall=3.0119e-05, supply=1.1398e-07, dead_p1d_p2b_ns=71.94, dead_p2b_p1_ns=55.41, p1d_delay_ns=44.94, supply_na=113.98
+row dead_time_phase1_end, met on the schematic: 72 ns (at most 200) at ff_hot_low_vin fclk=25000.0; 2 values from 71.94 to 72
+row dead_time_phase2_end, met on the schematic: 55.41 ns (at most 200) at ff_hot_low_vin fclk=250000.0; 2 values from 55.4 to 55.41
 ```
 
 ## converter at ff_hot_low_vin
@@ -70,16 +72,16 @@ row dead_time_phase2_end, met on the schematic: 74.94 ns (at most 200) at ff_hot
 `signoff sim benches/crossings.toml converter --corner ff_hot_low_vin --schematic`
 
 ```
-converter ff_hot_low_vin fclk=250000.0 iload=2e-06 vdd=0.55: energy_in=5.2808e-10, energy_load=2.1867e-10, energy_stored=4.14e-13, charge_back=1.2171e-10, vout_average=1.3667, ripple=0.039694, swing_vdd1=1.5641, swing_vdd2=1.0614, swing_vout=0.42797, gate_low=0.94988, phase2_start=0.00023811, gate_settled=0.00023818, p2b_rise=0.00023602, p2b_fall=0.00023811, p1_rise=0.0002361, p1d_rise=0.00023616, p1_fall=0.00023802, p1d_fall=0.00023803, gnd1_off=0.00023804, gnd2_off=0.00023804, vdd1_off=0.00023804, vdd2_off=0.00023804, i1_off=0.00023604, i2_off=0.00023604, vout_off=0.00023613, dead_p1d_p2b_ns=80.7, dead_p2b_p1_ns=73.7, p1d_delay_ns=59.5, off_gnd1_ns=22, off_gnd2_ns=14.1 and 13 more
-converter ff_hot_low_vin fclk=250000.0 iload=2e-06 vdd=0.5: energy_in=4.6291e-10, energy_load=1.9626e-10, energy_stored=1.3176e-13, charge_back=1.098e-10, vout_average=1.2266, ripple=0.037708, swing_vdd1=1.4174, swing_vdd2=0.96425, swing_vout=0.38292, gate_low=0.85623, phase2_start=0.00023812, gate_settled=0.00023827, p2b_rise=0.00023603, p2b_fall=0.00023812, p1_rise=0.0002361, p1d_rise=0.00023618, p1_fall=0.00023803, p1d_fall=0.00023804, gnd1_off=0.00023807, gnd2_off=0.00023806, vdd1_off=0.00023806, vdd2_off=0.00023806, i1_off=0.00023605, i2_off=0.00023605, vout_off=0.00023615, dead_p1d_p2b_ns=82.7, dead_p2b_p1_ns=74.9, p1d_delay_ns=75.5, off_gnd1_ns=40.6, off_gnd2_ns=23.6 and 13 more
-converter ff_hot_low_vin fclk=25000.0 iload=2e-07: gate_settled=none, energy_in=1.417e-09, energy_load=1.2335e-10, energy_stored=-3.1166e-11, charge_back=5.8447e-10, vout_average=0.77095, ripple=0.10936, swing_vdd1=0.94847, swing_vdd2=0.87719, swing_vout=0.57447, gate_low=0.4021, phase2_start=0.0023801, p2b_rise=0.00236, p2b_fall=0.0023801, p1_rise=0.0023601, p1d_rise=0.0023602, p1_fall=0.00238, p1d_fall=0.00238, gnd1_off=0.0023801, gnd2_off=0.0023801, vdd1_off=0.0023801, vdd2_off=0.0023801, i1_off=0.00236, i2_off=0.00236, vout_off=0.0023833, dead_p1d_p2b_ns=82, dead_p2b_p1_ns=74, p1d_delay_ns=77, off_gnd1_ns=28, off_gnd2_ns=23 and 13 more
-row function_typ, met on the schematic: 1.366658 V (at least 1.3) at ff_hot_low_vin fclk=250000.0 iload=2e-06 vdd=0.55
-row function, met on the schematic: 1.366658 V (at least 1.3) at ff_hot_low_vin fclk=250000.0 iload=2e-06 vdd=0.55
-row vout_min, met on the schematic: 1.226615 V (at least 1.15) at ff_hot_low_vin fclk=250000.0 iload=2e-06 vdd=0.5
-row efficiency_typ, missed on the schematic: 41.43982 % (at least 65) at ff_hot_low_vin fclk=250000.0 iload=2e-06 vdd=0.55
-row efficiency, missed on the schematic: 41.43982 % (at least 55) at ff_hot_low_vin fclk=250000.0 iload=2e-06 vdd=0.55
-row efficiency_light, missed on the schematic: 8.517612 % (at least 50) at ff_hot_low_vin fclk=25000.0 iload=2e-07
-row dead_time_margin, met on the schematic: 36.7 ns (at least 0) at ff_hot_low_vin fclk=250000.0 iload=2e-06 vdd=0.55
+converter ff_hot_low_vin fclk=250000.0 iload=2e-06 vdd=0.55: energy_in=5.1112e-10, energy_load=2.1979e-10, energy_stored=1.045e-14, charge_back=1.2037e-10, vout_average=1.3737, ripple=0.039455, swing_vdd1=1.5654, swing_vdd2=1.068, swing_vout=0.43675, gate_low=0.95627, phase2_start=0.0002381, gate_settled=0.00023817, p2b_rise=0.00023603, p2b_fall=0.0002381, p1_rise=0.00023608, p1d_rise=0.00023612, p1_fall=0.00023802, p1d_fall=0.00023803, gnd1_off=0.00023805, gnd2_off=0.00023805, vdd1_off=0.00023805, vdd2_off=0.00023805, i1_off=0.00023604, i2_off=0.00023604, vout_off=0.00023611, dead_p1d_p2b_ns=70.4, dead_p2b_p1_ns=54.2, p1d_delay_ns=38.6, off_gnd1_ns=23.2, off_gnd2_ns=14.1 and 13 more
+converter ff_hot_low_vin fclk=250000.0 iload=2e-06 vdd=0.5: energy_in=4.4969e-10, energy_load=1.9724e-10, energy_stored=3.6821e-13, charge_back=1.0833e-10, vout_average=1.2328, ripple=0.037509, swing_vdd1=1.418, swing_vdd2=0.97099, swing_vout=0.39101, gate_low=0.86209, phase2_start=0.00023812, gate_settled=0.00023826, p2b_rise=0.00023603, p2b_fall=0.00023812, p1_rise=0.00023609, p1d_rise=0.00023613, p1_fall=0.00023803, p1d_fall=0.00023805, gnd1_off=0.00023807, gnd2_off=0.00023807, vdd1_off=0.00023807, vdd2_off=0.00023807, i1_off=0.00023606, i2_off=0.00023605, vout_off=0.00023613, dead_p1d_p2b_ns=71.8, dead_p2b_p1_ns=55.2, p1d_delay_ns=45.7, off_gnd1_ns=43.4, off_gnd2_ns=23.6 and 13 more
+converter ff_hot_low_vin fclk=25000.0 iload=2e-07: gate_settled=none, energy_in=1.4016e-09, energy_load=1.2408e-10, energy_stored=-3.0967e-11, charge_back=5.8068e-10, vout_average=0.7755, ripple=0.10885, swing_vdd1=0.95349, swing_vdd2=0.88551, swing_vout=0.58338, gate_low=0.41152, phase2_start=0.0023801, p2b_rise=0.00236, p2b_fall=0.0023801, p1_rise=0.0023601, p1d_rise=0.0023601, p1_fall=0.00238, p1d_fall=0.00238, gnd1_off=0.0023801, gnd2_off=0.0023801, vdd1_off=0.0023801, vdd2_off=0.0023801, i1_off=0.0023601, i2_off=0.0023601, vout_off=0.0023833, dead_p1d_p2b_ns=71, dead_p2b_p1_ns=55, p1d_delay_ns=46, off_gnd1_ns=31, off_gnd2_ns=23 and 13 more
+row function_typ, met on the schematic: 1.373711 V (at least 1.3) at ff_hot_low_vin fclk=250000.0 iload=2e-06 vdd=0.55
+row function, met on the schematic: 1.373711 V (at least 1.3) at ff_hot_low_vin fclk=250000.0 iload=2e-06 vdd=0.55
+row vout_min, met on the schematic: 1.232757 V (at least 1.15) at ff_hot_low_vin fclk=250000.0 iload=2e-06 vdd=0.5
+row efficiency_typ, missed on the schematic: 43.00329 % (at least 65) at ff_hot_low_vin fclk=250000.0 iload=2e-06 vdd=0.55
+row efficiency, missed on the schematic: 43.00329 % (at least 55) at ff_hot_low_vin fclk=250000.0 iload=2e-06 vdd=0.55
+row efficiency_light, missed on the schematic: 8.661577 % (at least 50) at ff_hot_low_vin fclk=25000.0 iload=2e-07
+row dead_time_margin, met on the schematic: 24 ns (at least 0) at ff_hot_low_vin fclk=250000.0 iload=2e-06 vdd=0.55
 ```
 
 ## switches at ff_hot_rc_low
@@ -87,7 +89,8 @@ row dead_time_margin, met on the schematic: 36.7 ns (at least 0) at ff_hot_low_v
 `signoff sim benches/crossings.toml switches --corner ff_hot_rc_low --schematic`
 
 ```
-switches ff_hot_rc_low: ground1_on_kohm=0.095393, ground2_on_kohm=0.095857, vdd1_on_kohm=0.15166, vdd2_on_kohm=0.1541, i1_off_na=39.029, i2_off_na=1060.1, vout_off_na=2042.4, i2_on_kohm=0.15583, i1_on_kohm=0.28762, vout_on_kohm=0.18454, ground1_off_na=3.0699, ground2_off_na=2.5703, vdd1_off_na=1634.1, vdd2_off_na=926.83
+switches ff_hot_rc_low: ground1_on_kohm=0.095393, ground2_on_kohm=0.095857, vdd1_on_kohm=0.15166, vdd2_on_kohm=0.1541, i1_off_na=39.029, i2_off_na=1060.1, vout_off_na=2042.4, i2_on_kohm=0.15583, i1_on_kohm=0.28762, vout_on_kohm=0.18454, ground1_off_na=3.0699, ground2_off_na=2.5703, vdd1_off_na=1634.1, vdd2_off_na=926.83, vdd_gate_lag_mv=7.7087e-05
+row vdd_gate_lag, met on the schematic: 7.70869e-05 mV (at most 50) at ff_hot_rc_low
 ```
 
 ## nog at ff_hot_rc_low
@@ -95,10 +98,10 @@ switches ff_hot_rc_low: ground1_on_kohm=0.095393, ground2_on_kohm=0.095857, vdd1
 `signoff sim benches/crossings.toml nog --corner ff_hot_rc_low --schematic`
 
 ```
-nog ff_hot_rc_low fclk=25000.0: p2b_rise=0.00028002, p1_rise=0.00028007, p1d_rise=0.0002801, p1d_fall=0.00030002, p2b_fall=0.00030007, supply=4.772e-08, dead_p1d_p2b_ns=48.4, dead_p2b_p1_ns=45.9, p1d_delay_ns=34.5, supply_na=47.72
-nog ff_hot_rc_low fclk=250000.0: p2b_rise=2.8021e-05, p1_rise=2.8067e-05, p1d_rise=2.8102e-05, p1d_fall=3.0023e-05, p2b_fall=3.0072e-05, supply=8.7293e-08, dead_p1d_p2b_ns=48.43, dead_p2b_p1_ns=45.87, p1d_delay_ns=34.54, supply_na=87.293
-row dead_time_phase1_end, met on the schematic: 48.43 ns (at most 200) at ff_hot_rc_low fclk=250000.0; 2 values from 48.4 to 48.43
-row dead_time_phase2_end, met on the schematic: 45.9 ns (at most 200) at ff_hot_rc_low fclk=25000.0; 2 values from 45.87 to 45.9
+nog ff_hot_rc_low fclk=25000.0: p2b_rise=0.00028002, p1_rise=0.00028006, p1d_rise=0.00028008, p1d_fall=0.00030003, p2b_fall=0.00030007, supply=6.174e-08, dead_p1d_p2b_ns=42, dead_p2b_p1_ns=33.4, p1d_delay_ns=23.3, supply_na=61.74
+nog ff_hot_rc_low fclk=250000.0: p2b_rise=2.8023e-05, p1_rise=2.8057e-05, p1d_rise=2.808e-05, p1d_fall=3.0025e-05, p2b_fall=3.0067e-05, supply=1.2735e-07, dead_p1d_p2b_ns=41.95, dead_p2b_p1_ns=33.38, p1d_delay_ns=23.23, supply_na=127.35
+row dead_time_phase1_end, met on the schematic: 42 ns (at most 200) at ff_hot_rc_low fclk=25000.0; 2 values from 41.95 to 42
+row dead_time_phase2_end, met on the schematic: 33.4 ns (at most 200) at ff_hot_rc_low fclk=25000.0; 2 values from 33.38 to 33.4
 ```
 
 ## converter at ff_hot_rc_low
@@ -106,14 +109,14 @@ row dead_time_phase2_end, met on the schematic: 45.9 ns (at most 200) at ff_hot_
 `signoff sim benches/crossings.toml converter --corner ff_hot_rc_low --schematic`
 
 ```
-converter ff_hot_rc_low fclk=250000.0 iload=2e-06 vdd=0.55: energy_in=5.1592e-10, energy_load=2.0874e-10, energy_stored=-9.3363e-13, charge_back=1.1322e-10, vout_average=1.3046, ripple=0.048371, swing_vdd1=1.5339, swing_vdd2=1.0475, swing_vout=0.40383, gate_low=0.91662, phase2_start=0.00023808, gate_settled=0.00023817, p2b_rise=0.00023602, p2b_fall=0.00023808, p1_rise=0.00023607, p1d_rise=0.00023611, p1_fall=0.00023802, p1d_fall=0.00023803, gnd1_off=0.00023804, gnd2_off=0.00023804, vdd1_off=0.00023804, vdd2_off=0.00023804, i1_off=0.00023604, i2_off=0.00023604, vout_off=0.0002361, dead_p1d_p2b_ns=48.9, dead_p2b_p1_ns=47, p1d_delay_ns=42.5, off_gnd1_ns=19.9, off_gnd2_ns=14.1 and 13 more
-converter ff_hot_rc_low fclk=250000.0 iload=2e-06 vdd=0.5: energy_in=4.5319e-10, energy_load=1.8664e-10, energy_stored=-6.0634e-13, charge_back=1.0159e-10, vout_average=1.1665, ripple=0.04593, swing_vdd1=1.3863, swing_vdd2=0.95195, swing_vout=0.36077, gate_low=0.82508, phase2_start=0.00023809, gate_settled=0.00023829, p2b_rise=0.00023603, p2b_fall=0.00023809, p1_rise=0.00023607, p1d_rise=0.00023613, p1_fall=0.00023803, p1d_fall=0.00023804, gnd1_off=0.00023806, gnd2_off=0.00023806, vdd1_off=0.00023806, vdd2_off=0.00023806, i1_off=0.00023605, i2_off=0.00023605, vout_off=0.00023611, dead_p1d_p2b_ns=49.4, dead_p2b_p1_ns=48, p1d_delay_ns=54.3, off_gnd1_ns=36.1, off_gnd2_ns=23.6 and 13 more
-converter ff_hot_rc_low fclk=25000.0 iload=2e-07: gate_settled=none, energy_in=1.7322e-09, energy_load=1.4024e-10, energy_stored=-3.2726e-11, charge_back=5.9061e-10, vout_average=0.87653, ripple=0.1384, swing_vdd1=1.1488, swing_vdd2=1.0069, swing_vout=0.70463, gate_low=0.42823, phase2_start=0.0023801, p2b_rise=0.00236, p2b_fall=0.0023801, p1_rise=0.0023601, p1d_rise=0.0023601, p1_fall=0.00238, p1d_fall=0.00238, gnd1_off=0.00238, gnd2_off=0.00238, vdd1_off=0.00238, vdd2_off=0.00238, i1_off=0.00236, i2_off=0.00236, vout_off=0.0023801, dead_p1d_p2b_ns=48, dead_p2b_p1_ns=46, p1d_delay_ns=35, off_gnd1_ns=10, off_gnd2_ns=9 and 13 more
-row function_typ, met on the schematic: 1.304606 V (at least 1.3) at ff_hot_rc_low fclk=250000.0 iload=2e-06 vdd=0.55
-row function, met on the schematic: 1.304606 V (at least 1.3) at ff_hot_rc_low fclk=250000.0 iload=2e-06 vdd=0.55
-row vout_min, met on the schematic: 1.166505 V (at least 1.15) at ff_hot_rc_low fclk=250000.0 iload=2e-06 vdd=0.5
-row efficiency_typ, missed on the schematic: 40.38636 % (at least 65) at ff_hot_rc_low fclk=250000.0 iload=2e-06 vdd=0.55
-row efficiency, missed on the schematic: 40.38636 % (at least 55) at ff_hot_rc_low fclk=250000.0 iload=2e-06 vdd=0.55
-row efficiency_light, missed on the schematic: 7.946477 % (at least 50) at ff_hot_rc_low fclk=25000.0 iload=2e-07
-row dead_time_margin, met on the schematic: 9.1 ns (at least 0) at ff_hot_rc_low fclk=250000.0 iload=2e-06 vdd=0.55
+converter ff_hot_rc_low fclk=250000.0 iload=2e-06 vdd=0.55: energy_in=4.9935e-10, energy_load=2.0951e-10, energy_stored=-1.0719e-12, charge_back=1.1525e-10, vout_average=1.3094, ripple=0.048709, swing_vdd1=1.5354, swing_vdd2=1.0559, swing_vout=0.41306, gate_low=0.92233, phase2_start=0.00023807, gate_settled=0.00023817, p2b_rise=0.00023603, p2b_fall=0.00023807, p1_rise=0.00023606, p1d_rise=0.00023609, p1_fall=0.00023802, p1d_fall=0.00023803, gnd1_off=0.00023804, gnd2_off=0.00023805, vdd1_off=0.00023805, vdd2_off=0.00023805, i1_off=0.00023604, i2_off=0.00023604, vout_off=0.00023609, dead_p1d_p2b_ns=42.3, dead_p2b_p1_ns=34.6, p1d_delay_ns=27.1, off_gnd1_ns=21, off_gnd2_ns=14.1 and 13 more
+converter ff_hot_rc_low fclk=250000.0 iload=2e-06 vdd=0.5: energy_in=4.4034e-10, energy_load=1.873e-10, energy_stored=-3.1506e-13, charge_back=1.0362e-10, vout_average=1.1706, ripple=0.046248, swing_vdd1=1.3865, swing_vdd2=0.95962, swing_vout=0.36802, gate_low=0.83017, phase2_start=0.00023809, gate_settled=0.00023829, p2b_rise=0.00023603, p2b_fall=0.00023809, p1_rise=0.00023607, p1d_rise=0.0002361, p1_fall=0.00023803, p1d_fall=0.00023805, gnd1_off=0.00023807, gnd2_off=0.00023807, vdd1_off=0.00023807, vdd2_off=0.00023807, i1_off=0.00023605, i2_off=0.00023605, vout_off=0.0002361, dead_p1d_p2b_ns=42.5, dead_p2b_p1_ns=35.1, p1d_delay_ns=32, off_gnd1_ns=39, off_gnd2_ns=23.8 and 13 more
+converter ff_hot_rc_low fclk=25000.0 iload=2e-07: gate_settled=none, energy_in=1.7049e-09, energy_load=1.3986e-10, energy_stored=-3.234e-11, charge_back=5.9582e-10, vout_average=0.87412, ripple=0.13928, swing_vdd1=1.1503, swing_vdd2=1.0326, swing_vout=0.71601, gate_low=0.42306, phase2_start=0.0023801, p2b_rise=0.00236, p2b_fall=0.0023801, p1_rise=0.0023601, p1d_rise=0.0023601, p1_fall=0.00238, p1d_fall=0.00238, gnd1_off=0.00238, gnd2_off=0.00238, vdd1_off=0.00238, vdd2_off=0.00238, i1_off=0.00236, i2_off=0.00236, vout_off=0.0023801, dead_p1d_p2b_ns=42, dead_p2b_p1_ns=33, p1d_delay_ns=24, off_gnd1_ns=11, off_gnd2_ns=10 and 13 more
+row function_typ, met on the schematic: 1.309438 V (at least 1.3) at ff_hot_rc_low fclk=250000.0 iload=2e-06 vdd=0.55
+row function, met on the schematic: 1.309438 V (at least 1.3) at ff_hot_rc_low fclk=250000.0 iload=2e-06 vdd=0.55
+row vout_min, met on the schematic: 1.170601 V (at least 1.15) at ff_hot_rc_low fclk=250000.0 iload=2e-06 vdd=0.5
+row efficiency_typ, missed on the schematic: 41.86631 % (at least 65) at ff_hot_rc_low fclk=250000.0 iload=2e-06 vdd=0.55
+row efficiency, missed on the schematic: 41.86631 % (at least 55) at ff_hot_rc_low fclk=250000.0 iload=2e-06 vdd=0.55
+row efficiency_light, missed on the schematic: 8.050479 % (at least 50) at ff_hot_rc_low fclk=25000.0 iload=2e-07
+row dead_time_margin, met on the schematic: 0.3 ns (at least 0) at ff_hot_rc_low fclk=250000.0 iload=2e-06 vdd=0.55
 ```

@@ -1,10 +1,10 @@
 # tahboost datasheet
 
-tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 for the always-on domain of a wearable chip. It takes a 0.5 to 0.6 V thermoelectric or photovoltaic cell on VIN and makes a rail near 1.4 V on VOUT at microamps, clocked by the host's always-on oscillator. At the typical corner, with 0.55 V in, 2 uA out and a 250 kHz clock, the extracted core gives 1.459 V at 67.3 % efficiency, with the phase generator and the gate drive counted, and starts from zero in 23.6 cycles (`signoff run signoff/tahboost.toml -j 2`, results below).
+tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 for the always-on domain of a wearable chip. It takes a 0.5 to 0.6 V thermoelectric or photovoltaic cell on VIN and makes a rail near 1.4 V on VOUT at microamps, clocked by the host's always-on oscillator. At the typical corner, with 0.55 V in, 2 uA out and a 250 kHz clock, it gives 1.465 V at 66.7 % efficiency with every block extracted, the phase generator and the gate drive counted, and starts from zero in 23.6 cycles (`signoff run signoff/tahboost.toml -j 6`, results below).
 
 Two 100 pF flying capacitors (C1, C2) charge in parallel from VIN while P1 is high, and are stacked on VIN while P2B is low, so C1T reaches 3 VIN and SWvout passes the charge to the 300 pF output capacitor. The switches above VIN drive their own gates: the gates of SWvdd1 and SWvdd2 rise only to their own capacitor node, and the gate of SWvout swings between C2T (2 VIN) and VOUT and gives its charge back to C2. Everything runs from VIN, so the converter starts by itself with its load connected. The README describes the design in more detail.
 
-Unless a figure says otherwise, it comes from ngspice on the extracted tahboost_core, with the phase generator (tahboost_nog) and the MIM capacitors as schematic. The phase generator and the capacitors are not drawn yet.
+The results at each corner, the ratings, the gate swings, the model's agreement and the area come from ngspice on the extracted layout of every block: the core (tahboost_core), the phase generator (tahboost_nog) and the capacitors (tahboost_caps). The load table, the model's parameters, the efficiency curves, the plots and the loss table come from runs made before the phase generator and the capacitors were drawn, on the extracted core with the phase generator's schematic and estimated bottom plates. Each says so, and they were not run again.
 
 ## Pins
 
@@ -15,7 +15,7 @@ Unless a figure says otherwise, it comes from ngspice on the extracted tahboost_
 | VSS | ground | |
 | CLK | input | 50 % square wave at VIN level, 25 to 375 kHz |
 
-The drawn core (tahboost_core) has the ports VIN, VOUT, VSS, C1T, C1B, C2T, C2B, P1, P1D and P2B. C1, C2 and COUT go on C1T/C1B, C2T/C2B and VOUT/VSS, with the bottom (metal-3) plate on C1B, C2B and VSS.
+The drawn core (tahboost_core) has the ports VIN, VOUT, VSS, C1T, C1B, C2T, C2B, P1, P1D and P2B. The drawn capacitor block (tahboost_caps) has C1T, C1B, C2T, C2B, VOUT and VSS, with the bottom (metal-3) plates on C1B, C2B and VSS.
 
 ## Operating conditions
 
@@ -35,33 +35,34 @@ Every testbench feeds VIN from a 10 Ohm source with 1 nF at the pin, drives CLK 
 | VIN | 0.6 | V |
 | any node, VOUT included | 1.8 | V |
 
-Every device is a 1.8 V device. The highest node is C1T (3 VIN), with the SWvdd1 gate on it, and it is highest with no load. With VIN at 0.6 V it reaches 1.785 V at tt and 1.742 V at ff_hot (node_max of `signoff sim signoff/tahboost.toml noload --corner tt --at vdd=0.6` and of `signoff sim signoff/tahboost.toml noload --corner ff_hot`, extracted core). VIN must therefore stay at or under 0.6 V.
+Every device is a 1.8 V device. The highest node is C1T (3 VIN), with the SWvdd1 gate on it, and it is highest with no load. With VIN at 0.6 V it reaches 1.785 V at tt, 1.787 V at ss_cold and 1.745 V at ff_hot (row node_max of `signoff run signoff/tahboost.toml`, every block extracted). VIN must therefore stay at or under 0.6 V.
 
 ## Results at each corner
 
-From the last `signoff run signoff/tahboost.toml -j 2`, on the extracted core. The figures with a row come from that run's `spec/values.csv`, and the ripple and the reverse charge from the converter bench's logs in the same run (`build/signoff/tahboost/spec/converter/CORNER.../run.log`). Sign-off labels every value "schematic" in this configuration, because the phase generator has no layout. The rows are the specification's, except the three dead-time rows, which are the project's own. The clock is 250 kHz and the load 2 uA unless a line says otherwise.
+From the last `signoff run signoff/tahboost.toml -j 6`, with every block extracted. The figures with a row come from that run's `spec/values.csv`, and the ripple and the reverse charge from the converter bench's logs in the same run (`build/signoff/tahboost/spec/converter/CORNER.../run.log`).
 
 | figure | row | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| Vout at VIN 0.55 V | function | at least 1.30 | 1.459 | 1.428 | 1.357 | V |
-| Vout at VIN 0.5 V | vout_min | at least 1.15 | 1.311 | 1.179 | 1.218 | V |
-| efficiency at VIN 0.55 V | efficiency_typ, efficiency | at least 65 at tt, 55 at every corner | 67.3 | 67.2 | 39.6, missed | % |
-| efficiency at 0.2 uA, 25 kHz, VIN of the corner | efficiency_light | at least 50 | 63.5 | 68.4 | 7.6, missed | % |
-| output ripple at VIN 0.55 V, last cycle | | | 24.7 | 22.0 | 40.7 | mV |
-| reverse charge from VOUT at VIN 0.55 V, per cycle | | | 0.99 | 0.83 | 6.43 | pC |
-| start-up to 90 % of final Vout, VIN of the corner | startup | at most 100 | 23.6 | 44.0 | 18.6 | cycles |
-| start-up over 10 mismatch samples | startup_mismatch | at most 100 | | 43.0 to 45.0 | | cycles |
+| Vout at VIN 0.55 V | function | at least 1.30 | 1.465 | 1.436 | 1.367 | V |
+| Vout at VIN 0.5 V | vout_min | at least 1.15 | 1.317 | 1.188 | 1.228 | V |
+| efficiency at VIN 0.55 V | efficiency_typ, efficiency | at least 65 at tt, 55 at every corner | 66.7 | 66.6 | 39.4, missed | % |
+| efficiency at 0.2 uA, 25 kHz, VIN of the corner | efficiency_light | at least 50 | 62.9 | 67.9 | 7.5, missed | % |
+| output ripple at VIN 0.55 V, last cycle | | | 23.6 | 21.1 | 39.0 | mV |
+| reverse charge from VOUT at VIN 0.55 V, per cycle | | | 0.94 | 0.76 | 5.87 | pC |
+| start-up to 90 % of final Vout, VIN of the corner | startup | at most 100 | 23.6 | 45.0 | 18.6 | cycles |
+| start-up over 10 mismatch samples | startup_mismatch | at most 100 | | 44.0 to 48.1 | | cycles |
 | start-up at VIN 0.4 V, 0.2 uA, 25 kHz | startup_low (stretch) | at most 100 | 22.6 | | | cycles |
-| input power with no load, VIN of the corner | noload_power | at most 1.5 | 1.257 | | | uW |
-| dead time, P1D falling to P2B falling, 25 and 250 kHz | dead_time_phase1_end | at most 200 | 110.9, 110.9 | 151.6, 151.6 | 80.1, 80.0 | ns |
-| dead time, P2B rising to P1 rising, 25 and 250 kHz | dead_time_phase2_end | at most 200 | 115.9, 116.1 | 180.3, 180.3 | 74.0, 74.0 | ns |
-| dead time less twice the slowest switch turn-off, VIN 0.55 V | dead_time_margin | at least 0 | 6.4 | -269.3, missed | 31.2 | ns |
+| input power with no load, VIN of the corner | noload_power | at most 1.5 | 1.328 | | | uW |
+| highest node with no load at VIN 0.6 V | node_max | at most 1.8 | 1.785 | 1.787 | 1.745 | V |
+| dead time, P1D falling to P2B falling, 25 and 250 kHz | dead_time_phase1_end | at most 200 | 120.1, 120.3 | 146.2, 146.2 | 81.5, 81.5 | ns |
+| dead time, P2B rising to P1 rising, 25 and 250 kHz | dead_time_phase2_end | at most 200 | 106.7, 107.0 | 145.2, 145.2 | 62.4, 62.4 | ns |
+| dead time less twice the slowest switch turn-off, VIN 0.55 V | dead_time_margin | at least 0 | -1.5, missed | -266.5, missed | 28.6 | ns |
 
-At ff_hot efficiency misses both its rows, at 2 uA and at light load, because the lvt PMOS switches leak at 70 C on the fast corner (see Losses below). At ss_cold the dead time is shorter than twice the slowest switch turn-off, because the lvt gates run in weak inversion there. All three rows are listed in signoff/pending with their attempts.
+At ff_hot efficiency misses both its rows, at 2 uA and at light load, because the lvt PMOS switches leak at 70 C on the fast corner (see Losses below). At ss_cold the dead time is shorter than twice the slowest switch turn-off, because the lvt gates run in weak inversion there, and at tt it is 1.5 ns short. All three rows are listed in signoff/pending with their attempts.
 
 ### Load at the typical corner
 
-These come from the converter bench at tt and VIN 0.55 V, with the clock scaled at 125 kHz per uA (`signoff sim signoff/tahboost.toml converter --corner tt --at vdd=0.55 --at iload=0.2e-6 --at fclk=25e3`, and so on for each load, extracted core). These are the transistor points of the efficiency plot below.
+These come from the converter bench at tt and VIN 0.55 V, with the clock scaled at 125 kHz per uA (`signoff sim signoff/tahboost.toml converter --corner tt --at vdd=0.55 --at iload=0.2e-6 --at fclk=25e3`, and so on for each load), run on the extracted core before the phase generator and the capacitors were drawn. These are the transistor points of the efficiency plot below.
 
 | load (uA) | clock (kHz) | Vout (V) | efficiency (%) | ripple (mV) |
 |---|---|---|---|---|
@@ -94,15 +95,15 @@ Every parameter comes from block runs that the model bench (`scripts/model_bench
 | off current of SWvdd1, SWi2, SWvout | 11.1, 7.13, 13.9 nA | 0.108, 0.0603, 0.138 nA | 1710, 1110, 2140 nA | `benches/switches.sp`, `benches/model_leakage.sp` |
 | gate charge per cycle and standing current | 2.17 pC, 6.35 nA | 1.73 pC, -0.354 nA | 3.21 pC, 589 nA | `benches/model_drive.sp` |
 
-These are from `make model` (`signoff sim signoff/tahboost.toml model`), each corner at its own VIN. The bottom-plate fraction, the parasitic capacitance of C1B over C1, is 0.93 % at tt, 1.05 % at ss_cold and 0.77 % at ff_hot. The drive deck runs at 25 and 250 kHz, and the standing current is the difference of the two charges per cycle. At ss_cold it is below what that split resolves and reads slightly negative. The same runs compare the model with the converter bench at 2 uA and 250 kHz:
+These are from `make model` (`signoff sim signoff/tahboost.toml model`), each corner at its own VIN, run on the extracted core before the phase generator and the capacitors were drawn. With the drawn capacitor block the capacitor deck reads C1 and C2 as 104.5 pF at tt, because Magic's extraction also counts metal 4 over metal 3 under the MIM (`doc/layout.md`). The bottom-plate fraction, the parasitic capacitance of C1B over C1, is 0.93 % at tt, 1.05 % at ss_cold and 0.77 % at ff_hot. The drive deck runs at 25 and 250 kHz, and the standing current is the difference of the two charges per cycle. At ss_cold it is below what that split resolves and reads slightly negative. The same runs compare the model with the converter bench at 2 uA and 250 kHz:
 
-| corner | VIN | Vout, model | Vout, extracted core | error (row model_agreement, at most 3 %) | efficiency, model | efficiency, extracted core |
+| corner | VIN | Vout, model | Vout, every block extracted | error (row model_agreement, at most 3 %) | efficiency, model | efficiency, every block extracted |
 |---|---|---|---|---|---|---|
-| tt | 0.55 V | 1.455 V | 1.459 V | 0.21 % | 66.9 % | 67.3 % |
-| ss_cold | 0.5 V | 1.179 V | 1.179 V | 0.06 % | 62.0 % | 63.3 % |
-| ff_hot | 0.6 V | 1.503 V | 1.495 V | 0.57 % | 39.2 % | 38.4 % |
+| tt | 0.55 V | 1.464 V | 1.465 V | 0.08 % | 66.9 % | 66.7 % |
+| ss_cold | 0.5 V | 1.182 V | 1.188 V | 0.49 % | 61.9 % | 62.9 % |
+| ff_hot | 0.6 V | 1.515 V | 1.506 V | 0.62 % | 39.1 % | 38.2 % |
 
-The model is within 0.6 % of the transistors on Vout at every corner, and within 1.4 points on efficiency. `doc/sweep.md` gives the same comparison at every VIN. At ff_hot and light load it overstates the leakage a little (6.4 % against 7.6 % at 0.2 uA, 25 kHz and VIN 0.6 V), because the off currents of SWvdd1 and SWvdd2 take the voltage slope of SWvout's.
+This comparison is from the model bench of the last `signoff run signoff/tahboost.toml -j 6`. The model is within 0.7 % of the transistors on Vout at every corner, and within 1.1 points on efficiency. `doc/sweep.md` gives the same comparison at every VIN. At ff_hot and light load it overstates the leakage a little (6.4 % against 7.6 % at 0.2 uA, 25 kHz and VIN 0.6 V), because the off currents of SWvdd1 and SWvdd2 take the voltage slope of SWvout's.
 
 ## Efficiency over load and VIN
 
@@ -118,7 +119,7 @@ Model efficiency at 2 uA and 250 kHz against VIN, from doc/sweep.md (`make sweep
 
 ## Output ripple
 
-COUT carries the load while P1 is high and is recharged from C1 as phase 2 begins, so VOUT is a sawtooth at the clock frequency. At tt, 0.55 V, 2 uA and 250 kHz its peak-to-peak ripple is 24.8 mV over the two cycles drawn below (ripple_mv of the waveforms bench) and 24.7 mV over the last cycle of the converter bench (results above). The small steps of a few millivolts fall on the edges of P1.
+COUT carries the load while P1 is high and is recharged from C1 as phase 2 begins, so VOUT is a sawtooth at the clock frequency. At tt, 0.55 V, 2 uA and 250 kHz its peak-to-peak ripple was 24.8 mV over the two cycles drawn below (ripple_mv of the waveforms bench, before the phase generator and the capacitors were drawn), and it is 23.6 mV over the last cycle of the converter bench with every block extracted (results above). The small steps of a few millivolts fall on the edges of P1.
 
 ![output ripple](ripple.png)
 
@@ -132,17 +133,17 @@ The gates of SWvdd1 and SWvdd2 are pulled to VSS while P1D is high and follow th
 
 The three self-controlled gates with their own nodes, and the phases at the core's inputs, over the last two of 42 cycles at tt, 0.55 V, 2 uA, 250 kHz (`signoff sim signoff/tahboost.toml waveforms --corner tt`, extracted core, drawn by `make plots`).
 
-The converter bench prints each swing over the last cycle at VIN 0.55 V, 2 uA, 250 kHz (from the same `signoff run signoff/tahboost.toml -j 2` as the results above, extracted core):
+The converter bench prints each swing over the last cycle at VIN 0.55 V, 2 uA, 250 kHz (from the same `signoff run signoff/tahboost.toml -j 6` as the results above, every block extracted):
 
 | gate | swings between | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|
-| SWvdd1 | VSS and C1T | 1.629 | 1.625 | 1.561 | V |
-| SWvdd2 | VSS and C2T | 1.088 | 1.085 | 1.059 | V |
-| SWvout | C2T and VOUT | 0.480 | 0.442 | 0.434 | V |
+| SWvdd1 | VSS and C1T | 1.628 | 1.622 | 1.566 | V |
+| SWvdd2 | VSS and C2T | 1.087 | 1.082 | 1.061 | V |
+| SWvout | C2T and VOUT | 0.483 | 0.446 | 0.440 | V |
 
 ## Start-up
 
-The converter starts from all nodes at zero with its load connected, because every block runs from VIN. In the plot below VOUT begins to rise when VIN passes about 0.4 V at tt, and at ss_cold only once VIN has reached 0.5 V. It reaches 90 % of its final Vout in 23.6 cycles at tt, 44.0 at ss_cold and 18.6 at ff_hot, against 100 cycles (the startup row in the results above).
+The converter starts from all nodes at zero with its load connected, because every block runs from VIN. In the plot below VOUT begins to rise when VIN passes about 0.4 V at tt, and at ss_cold only once VIN has reached 0.5 V. It reaches 90 % of its final Vout in 23.6 cycles at tt, 45.0 at ss_cold and 18.6 at ff_hot, against 100 cycles (the startup row in the results above). The plot was drawn before the phase generator and the capacitors were drawn.
 
 ![start-up](startup.png)
 
@@ -162,14 +163,27 @@ VIN ramps from zero over 10 clock cycles with 2 uA connected and every node at z
 | reverse charge through SWvout | 0.5 | 0.0 | 0.7 | 0.0 |
 | phase generator | 0.3 | 0.3 | 0.6 | 1.2 |
 
-At tt and ss_cold the conduction of the switches, their gate drive and the bottom plates take most of what the load does not. At ff_hot the open lvt PMOS switches leak a quarter of the input away, SWvout and SWvdd1 most (9.5 % and 8.2 %), and that is why efficiency misses its row there. Note that the schematic gives 70.5 % at tt where the extracted core gives 67.3 %.
+At tt and ss_cold the conduction of the switches, their gate drive and the bottom plates take most of what the load does not. At ff_hot the open lvt PMOS switches leak a quarter of the input away, SWvout and SWvdd1 most (9.5 % and 8.2 %), and that is why efficiency misses its row there. Note that the schematic gave 70.5 % at tt where the extracted core gave 67.3 %. The table was made by `make losses` before the phase generator and the capacitors were drawn, and was not run again. The loss bench now adds its own bottom-plate estimate (0.669 pF on C1B and on C2B), because the capacitor block's schematic has none.
 
 ## Area
 
-The drawn core (the seven switches, their gate control, the six drivers and the kick capacitor) takes 17,168 um2 (tahboost_core.area_um2 of `signoff run signoff/tahboost_core.toml`). The capacitors are larger by far. C1 and C2 are 223.45 um squares of cap_mim_m3_1 (spice/tahboost_flying.spice) and COUT a 387.15 um square (spice/tahboost.spice), about 0.25 mm2 together, and sit over their own metal-3 plates. `doc/layout.md` describes the floorplan.
+Each block is drawn, and the figures are the area_um2 of its own sign-off run (`signoff run signoff/tahboost_core.toml`, `signoff/tahboost_nog.toml`, `signoff/tahboost_caps.toml`):
+
+| block | contents | area (um2) |
+|---|---|---|
+| tahboost_core | the seven switches, their gate control, the six drivers and the kick capacitor | 17,168 |
+| tahboost_nog | the phase generator with its three res_high_po delay lines | 5,892 |
+| tahboost_caps | C1 and C2 (55 units of 30 um each) and COUT (165 units) | 295,758 |
+| all three blocks | | 318,818 |
+
+The capacitors take 93 % of it. The top level, which places the blocks and wires them together, is not drawn, so the converter needs somewhat more than the sum.
 
 ![tahboost_core](tahboost_core.png)
 
+![tahboost_nog](tahboost_nog.png)
+
+![tahboost_caps](tahboost_caps.png)
+
 ## Plots
 
-The PNG files in doc/ are drawn by `make plots` (scripts/datasheet_plots.py, with matplotlib), which runs the benches named under each plot with `--out build/plots/NAME`, two at a time, and reads the model sweep from doc/sweep.md.
+The PNG files in doc/ are drawn by `make plots` (scripts/datasheet_plots.py, with matplotlib), which runs the benches named under each plot with `--out build/plots/NAME`, two at a time, and reads the model sweep from doc/sweep.md. They were last drawn before the phase generator and the capacitors were drawn, except the three layout pictures, which `make layout-png` draws from today's scripts.

@@ -114,3 +114,48 @@ The row dead_time_margin asks for dead times of at least twice the slowest switc
 | 3: drivers 8 and 32 um, phase-generator outputs and NOR pull-ups two to four times wider | 190, 194 | 126 | -63 | 243, 238 |
 
 Attempt 3 comes closest but breaks the 200 ns rows at 0.5 V, and its wider outputs cost 1.4 points at ff_hot. The kept design is attempt 1 with the later sw_vout and driver changes, at -269 ns. The row stays in `signoff/pending`.
+
+## Phase generator delays over temperature
+
+The dead times came from RC lines of res_xhigh_po, whose temperature coefficient ngspice drops, so the dead times at 0 and 70 C were not simulation results. The lines are now res_high_po_0p35, which keeps its coefficient in ngspice: a 100 um resistor in a scratch deck reads 99.2, 100.5 and 102.9 kOhm at 0, 27 and 70 C, where a res_xhigh_po_0p35 of the same length reads 737 kOhm at all three. At about 320 Ohm per square against 2000, the lines are longer and their own capacitance dominates the delay.
+
+Each step below is the nog bench at 250 kHz at three corners (`signoff sim signoff/tahboost.toml nog --corner X --at fclk=250e3`), with the schematic phase generator and the extracted core as load. The figures are the P1D-to-P2B and P2B-to-P1 dead times in ns. R1A, R1B and R2 are line lengths in um, and W is the width of the four series pull-ups of the NORs.
+
+| step | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| res_xhigh_po 120, 660, 830, W 3 (before) | 111, 116 | 152, 180 | 80, 74 |
+| res_high_po 330, 1800, 2250, W 3 | 130, 120 | 322, 221 | 90, 76 |
+| 250, 1350, 1800, W 3 | 81, 84 | 228, 157 | 57, 54 |
+| 250, 1350, 1800, W 8 | 76, 81 | 154, 114 | 53, 50 |
+| 250, 1500, 2400, W 8 | 91, 127 | 205, 180 | 63, 77 |
+| 250, 1450, 2300, W 12 | 85, 116 | 133, 135 | 59, 69 |
+| 250, 1700, 2500, W 12 | 106, 133 | 164, 162 | 72, 78 |
+| 250, 1850, 2200, W 12 | 117, 110 | 170, 129 | 78, 64 |
+
+The head of a res_high_po line loads the NOR that drives it, and the series pull-ups were too weak for it at ss_cold (`doc/failures/nog-high-po-line-loading.md`). Widening them restored the ratio of the ss_cold to the tt dead time to about 1.4. With 1700 and 2500 um the converter at tt gave a margin of -7.1 ns on the P1D-to-P2B edge against twice the SWgnd1 turn-off (56 ns), so that line was made longer and R2 shorter.
+
+The drawn phase generator then added its wiring. With both the phase generator and the core extracted (`signoff sim signoff/tahboost_nog.toml nog --corner X --at fclk=250e3`, which lists both blocks), the last step gave 137 and 132 ns at tt, 191 and 181 ns at ss_cold and 91 and 76 ns at ff_hot, 9 ns under the 200 ns row at ss_cold. The P1D delay at ss_cold rose from 357 to 596 ns, because the two NAND transistors (0.5/0.5) pull P1DB down in weak inversion and its wiring adds about 19 ns per fF. The lines were shortened to 1650 and 1900 um and the NAND widened to 4 um.
+
+On the whole extracted converter these sizes then missed vout_min at ss_cold (1.148 V, `signoff run signoff/tahboost.toml`), and 9 of the 10 mismatch samples of the start-up row did not settle above 2.3 VIN. The cause was the minimum clock inverter, which now drove a 12 um pull-up (`doc/failures/nog-clock-inverter-mismatch.md`). The runs below are the converter at ss_cold and VIN 0.5 V, 2 uA, 250 kHz, on a copy of the tree with every block extracted (`signoff sim signoff/tahboost.toml converter --corner ss_cold --at vdd=0.5` and `startup --corner ss_cold --samples 10 --at vdd=0.5`).
+
+| step | Vout at ss_cold, 0.5 V (V) | start-up samples, settled Vout (V) |
+|---|---|---|
+| lines 250, 1650, 1900, NAND 1 | 1.148 | 9 of 10 not settled |
+| NAND 4 | 1.152 | not run |
+| NAND 4, P1D inverter PMOS 3, R1A 120 | 1.157 | not run |
+| NAND 4, NOR pull-downs 6, P2B inverter 2/4 | 1.145 | not run |
+| NAND 4, SWvout 360 in the core | 1.166 | not run |
+| NAND 4, SWvout 400 in the core | 1.172 | 0.948 to 1.201, 5 of 10 not settled |
+| NAND 4, clock inverter 2/2, SWvout 400 | 1.200 | 1.189 to 1.214 |
+| **NAND 4, clock inverter 2/2, core unchanged (kept)** | **1.188** | **1.174 to 1.198** |
+
+The core keeps its sizes. The kept phase generator gives on the extraction, with the extracted core as load (`signoff run signoff/tahboost_nog.toml`):
+
+| nog bench at 250 kHz | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| P1D-to-P2B dead time (ns) | 120.3 | 146.2 | 81.5 |
+| P2B-to-P1 dead time (ns) | 107.0 | 145.2 | 62.4 |
+| P1D delay (ns) | 73.5 | 352.4 | 44.0 |
+| supply current (nA) | 76.9 | 61.3 | 160.5 |
+
+The spread of the resistor and capacitor corners remains. At ss, 0 C and VIN 0.5 V with the high corner the dead times reach 280 and 216 ns on the schematic (`make crossings`, `doc/crossings.md`), past the 200 ns rows, against 324 and 312 ns with res_xhigh_po.
