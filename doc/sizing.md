@@ -149,6 +149,8 @@ On the whole extracted converter these sizes then missed vout_min at ss_cold (1.
 | NAND 4, clock inverter 2/2, SWvout 400 | 1.200 | 1.189 to 1.214 |
 | **NAND 4, clock inverter 2/2, core unchanged (kept)** | **1.188** | **1.174 to 1.198** |
 
+These variants were run at ss_cold, where the row was missed. The converter at tt (VIN 0.55 V, 2 uA, 250 kHz) was run beside most of them and stayed between 66.4 and 66.7 % (66.2 % with SWvout 400), and ff_hot was run for SWvout 360 and 400 (38.1 and 37.3 %, against 39.4 % for the kept design). The kept design was run at every corner in `signoff run signoff/tahboost.toml` (README, results).
+
 The core keeps its sizes. The kept phase generator gives on the extraction, with the extracted core as load (`signoff run signoff/tahboost_nog.toml`):
 
 | nog bench at 250 kHz | tt | ss_cold | ff_hot |
