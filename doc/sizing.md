@@ -138,18 +138,24 @@ The drawn phase generator then added its wiring. With both the phase generator a
 
 On the whole extracted converter these sizes then missed vout_min at ss_cold (1.148 V, `signoff run signoff/tahboost.toml`), and 9 of the 10 mismatch samples of the start-up row did not settle above 2.3 VIN. The cause was the minimum clock inverter, which now drove a 12 um pull-up (`doc/failures/nog-clock-inverter-mismatch.md`). The runs below are the converter at ss_cold and VIN 0.5 V, 2 uA, 250 kHz, on a copy of the tree with every block extracted (`signoff sim signoff/tahboost.toml converter --corner ss_cold --at vdd=0.5` and `startup --corner ss_cold --samples 10 --at vdd=0.5`).
 
-| step | Vout at ss_cold, 0.5 V (V) | start-up samples, settled Vout (V) |
-|---|---|---|
-| lines 250, 1650, 1900, NAND 1 | 1.148 | 9 of 10 not settled |
-| NAND 4 | 1.152 | not run |
-| NAND 4, P1D inverter PMOS 3, R1A 120 | 1.157 | not run |
-| NAND 4, NOR pull-downs 6, P2B inverter 2/4 | 1.145 | not run |
-| NAND 4, SWvout 360 in the core | 1.166 | not run |
-| NAND 4, SWvout 400 in the core | 1.172 | 0.948 to 1.201, 5 of 10 not settled |
-| NAND 4, clock inverter 2/2, SWvout 400 | 1.200 | 1.189 to 1.214 |
-| **NAND 4, clock inverter 2/2, core unchanged (kept)** | **1.188** | **1.174 to 1.198** |
+| step, from lines 250, 1650, 1900 um, NAND 1, P1D inverter PMOS 1, clock inverter 0.42 | Vout at ss_cold, 0.5 V (V) | start-up samples, settled Vout (V) | efficiency at tt (%) |
+|---|---|---|---|
+| as stated | 1.148 | 9 of 10 not settled | 66.7 |
+| R1A 120, P1D inverter PMOS 3 | 1.157 | not run | not run |
+| NAND 4 | 1.152 | not run | not run |
+| R2 1600, NAND 2, P1D inverter PMOS 2 | 1.158 | not run | 66.7 |
+| R1B 1800, R2 1600, NAND 2, P1D inverter PMOS 2, NOR pull-ups 20 | 1.136 | not run | 66.5 |
+| R1A 400, R1B 1500, NAND 4, P1D inverter PMOS 4 | 1.156 | not run | 66.7 |
+| NAND 4, P1D inverter PMOS 4 | 1.156 | not run | 66.6 |
+| NAND 4, P1D inverter 4/2.6, NOR pull-downs 6, P2B inverter 2/4 | 1.145 | not run | 66.7 |
+| the same, NOR pull-ups 20, R1B 1800 | 1.124 | not run | 66.6 |
+| NAND 4, SWvout 360 in the core | 1.166 | not run | 66.4 |
+| NAND 4, SWvout 360 and SWvdd 280 in the core (junction areas of SWvdd left at 240 um) | 1.170 | not run | 66.1 |
+| NAND 4, SWvout 400 in the core | 1.172 | 0.948 to 1.201, 5 of 10 not settled | 66.2 |
+| NAND 4, clock inverter 2/2, SWvout 360 in the core | 1.200 | 1.189 to 1.214 | not run |
+| **NAND 4, clock inverter 2/2, core unchanged (kept)** | **1.188** | **1.174 to 1.198** | **66.7** |
 
-These variants were run at ss_cold, where the row was missed. The converter at tt (VIN 0.55 V, 2 uA, 250 kHz) was run beside most of them and stayed between 66.4 and 66.7 % (66.2 % with SWvout 400), and ff_hot was run for SWvout 360 and 400 (38.1 and 37.3 %, against 39.4 % for the kept design). The kept design was run at every corner in `signoff run signoff/tahboost.toml` (README, results).
+These variants were run at ss_cold, where the row was missed, and most of them at tt too. ff_hot was run for the three core variants (38.1, 37.1 and 37.3 % against 39.4 % for the kept design). The kept design was run at every corner in `signoff run signoff/tahboost.toml` (README, results).
 
 The core keeps its sizes. The kept phase generator gives on the extraction, with the extracted core as load (`signoff run signoff/tahboost_nog.toml`):
 
