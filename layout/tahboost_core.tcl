@@ -68,7 +68,6 @@ proc mos {name kind width length fingers row drain gate source body x {margin 0.
     set type [expr {[string match p* $kind] ? "p" : "n"}]
     set ws [net_width $source]
     set wd [net_width $drain]
-    set wg [net_width $gate]
 
     set p [sky130::sky130_fd_pr__${kind}_defaults]
     dict set p w [expr {$width / double($fingers)}]
@@ -135,16 +134,6 @@ proc mos {name kind width length fingers row drain gate source body x {margin 0.
     }
     via via1 [expr {$xr - 0.13}] [expr {[lindex $bar 0] + 0.05}] [expr {$xr + 0.13}] [expr {[lindex $bar 1] - 0.05}]
 
-    # gate bar over the poly contacts, and its via on the outer side
-    rect m1 [expr {$px0 - 0.06}] [expr {$py0 - 0.03}] [expr {$px1 + 0.06}] [expr {$py1 + 0.03}]
-    set xg [expr {($px0 + $px1) / 2}]
-    if {$facing eq "north"} {
-        set gate_via [list [expr {$xg - 0.13}] $py0 [expr {$xg + 0.13}] [expr {$py0 + 0.26}]]
-    } else {
-        set gate_via [list [expr {$xg - 0.13}] [expr {$py1 - 0.26}] [expr {$xg + 0.13}] $py1]
-    }
-    via via1 {*}$gate_via
-
     # risers: bottom row on metal 2 from the bar up, top row on metal 4 from a stack down
     set columns [list \
         $source [expr {$x + 0.3}] [expr {$x + 0.3 + $ws}] $far \
@@ -159,18 +148,7 @@ proc mos {name kind width length fingers row drain gate source body x {margin 0.
             lappend risers [list $net $c0 $c1 $b1 m4]
         }
     }
-    set g0 [expr {$xg - $wg / 2}]
-    set g1 [expr {$xg + $wg / 2}]
-    if {$row eq "bottom"} {
-        lappend risers [list $gate $g0 $g1 [lindex $gate_via 1] m2]
-    } else {
-        # The stack sits off the gate bar, away from the drain bar, and is large
-        # enough for the minimum metal-3 area.
-        set yc [expr {$py1 - 0.2}]
-        via via2 [expr {$xg - 0.25}] [expr {$yc - 0.25}] [expr {$xg + 0.25}] [expr {$yc + 0.25}]
-        via via3 [expr {$xg - 0.25}] [expr {$yc - 0.25}] [expr {$xg + 0.25}] [expr {$yc + 0.25}]
-        lappend risers [list $gate $g0 $g1 [expr {$yc + 0.25}] m4]
-    }
+    gate_contact $gate $row $facing $px0 $py0 $px1 $py1
     return [list [expr {$drain_right + 0.3}] $bbox]
 }
 

@@ -147,28 +147,7 @@ proc stack {row devices x {margin 0.3}} {
             lappend stripes $xs
         }
 
-        # gate bar over the poly contact, and its via
-        rect m1 [expr {$px0 - 0.06}] [expr {$py0 - 0.03}] [expr {$px1 + 0.06}] [expr {$py1 + 0.03}]
-        set xg [expr {($px0 + $px1) / 2}]
-        if {$facing eq "north"} {
-            set gate_via [list [expr {$xg - 0.13}] $py0 [expr {$xg + 0.13}] [expr {$py0 + 0.26}]]
-        } else {
-            set gate_via [list [expr {$xg - 0.13}] [expr {$py1 - 0.26}] [expr {$xg + 0.13}] $py1]
-        }
-        via via1 {*}$gate_via
-        set wg [net_width $gate]
-        set g0 [expr {$xg - $wg / 2}]
-        set g1 [expr {$xg + $wg / 2}]
-        if {$row eq "bottom"} {
-            lappend risers [list $gate $g0 $g1 [lindex $gate_via 1] m2]
-        } else {
-            # The stack sits off the gate bar, away from the stripes, and is
-            # large enough for the minimum metal-3 area.
-            set yc [expr {$py1 - 0.2}]
-            via via2 [expr {$xg - 0.25}] [expr {$yc - 0.25}] [expr {$xg + 0.25}] [expr {$yc + 0.25}]
-            via via3 [expr {$xg - 0.25}] [expr {$yc - 0.25}] [expr {$xg + 0.25}] [expr {$yc + 0.25}]
-            lappend risers [list $gate $g0 $g1 [expr {$yc + 0.25}] m4]
-        }
+        gate_contact $gate $row $facing $px0 $py0 $px1 $py1
     }
 
     # Bars on metal 2: the outer left net to the first stripe, each inner net
