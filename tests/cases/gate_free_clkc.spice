@@ -1,0 +1,10 @@
+* Clock-gate stand-in: CLKC follows CLK whatever REG does
+
+.include gate_parts.spice
+
+.subckt tahboost_gate VIN VSS CLK OUTP OUTN REG CLKG CLKC
+xlatch VIN VSS CLK OUTP OUTN REG hold ideal_latch
+bclkg CLKG VSS v = max(v(CLK), v(hold))
+bclkc CLKC VSS v = v(CLK)
+bsupply VIN VSS i = v(REG) > 0.5*v(VIN) ? 30n : 10n
+.ends

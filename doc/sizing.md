@@ -167,3 +167,70 @@ The core keeps its sizes. The kept phase generator gives on the extraction, with
 | supply current (nA) | 76.9 | 61.3 | 160.5 |
 
 The spread of the resistor and capacitor corners remains. At ss, 0 C and VIN 0.5 V with the high corner the dead times reach 280 and 216 ns on the schematic (`make crossings`, `doc/crossings.md`), past the 200 ns rows, against 324 and 312 ns with res_xhigh_po.
+
+## Regulation controller
+
+The controller's blocks run from VIN, and their figures below come from their own benches on the schematic, one bench at one corner with plain ngspice (the bench's `.lib` section, `.temp` and vdd changed for ss_cold and ff_hot). The corners are the sign-off ones unless a column says otherwise.
+
+### Reference
+
+The first cut was a single stage: a native nfet_05v0_nvt W 2 L 8 with its gate on its source (Vgs 0) as the current source from VIN, over a diode-connected nfet_g5v0d10v5 to VSS. Among the pairs that were tried, only the native over the thick-oxide NMOS at L 1 tracks over process, under 2 mV from ss to ff at 27 C. But its level at zero temperature coefficient is near 343 mV, and the trip point needs about 307 mV. VREF in mV at tt 0, 27 and 70 C, ss and ff at 27 C, ss_cold (0.5 V) and ff_hot (0.6 V):
+
+| variant | tt 0 | tt 27 | tt 70 | ss 27 | ff 27 | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| native 2/8 over thick-oxide 3/1 | 342.3 | 343.2 | 341.6 | 343.4 | 342.5 | 341.3 | 339.8 |
+| native 2/8 over thick-oxide 8/1 | 309.1 | 305.6 | 297.0 | 304.7 | 306.1 | 307.2 | 296.4 |
+| native 2/8 over thick-oxide 2/0.5 | 310.9 | 310.3 | 306.7 | 326.1 | 293.9 | 325.5 | 289.1 |
+| native 2/8 over thick-oxide 16/4 | 334.6 | 331.5 | 324.7 | 326.0 | 338.2 | 329.5 | 331.5 |
+| native 4/16 over thick-oxide 4/1 | 330.5 | 330.3 | 326.8 | 331.7 | 328.5 | 330.9 | 323.8 |
+| two stages, second diode 1/1 with its body on its gate | 302.6 | 304.7 | 302.9 | 305.5 | 303.5 | 302.5 | 301.7 |
+
+A native nfet_03v3_nvt 4/0.9 gave 547 mV (499 at ss_cold, 590 at ff_hot), a body-on-gate thick-oxide diode alone 266 to 313 mV depending on its size, and a native follower as the second stage about 277 mV for every size. The kept circuit has two stages. The first (V1) is the flat 350 mV pair, and the second is a native follower from V1 over a thick-oxide diode whose body sits on its gate in an isolated p-well, which lowers its voltage to 308 mV and keeps the flatness. The two stages' natives see the same body effect, so their thresholds cancel. The second diode at 1/1 gave a mismatch sigma of 2.8 mV and at 2/2 1.1 to 1.5 mV. With the first native at W 8 L 16 and the first diode as two strings of three W 9 L 1 it gives 304.1 to 309.6 mV over the columns above at 963 pA, and a sigma of 0.96 mV over 30 seeds at tt. A 16 um MIM from V1 to VIN keeps V1 from lagging VIN at start-up, where W 12 let VREF dip 5.1 mV under its final value at ss_cold with the low MIM corner and W 14 0.3 mV.
+
+### Divider
+
+Each diode is two nfet_01v8_lvt in series in its own p-well. Current in nA at VOUT 1.25, 1.47 and 1.79 V:
+
+| each device | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| nfet_01v8_lvt 1/4 | 1.94, 8.5, 59 | 0.42, 2.3, 21 | 9.3, 32, 156 |
+| pfet_01v8_lvt 1/4 | 2.50, 7.1, 28 | 0.085, 0.34, 2.0 | 42, 82, 178 |
+| nfet_01v8 1/4 | 0.147, 0.60, 4.4 | 0.027, 0.13, 1.2 | 0.95, 3.2, 17 |
+| nfet_01v8_lvt 1/20 | 0.517, 2.21, 14.7 | 0.120, 0.63, 5.6 | 2.32, 7.8, 36 |
+| two nfet_01v8_lvt 1.3/20 in series | 0.379, 1.63, 10.3 | 0.088, 0.47, 4.1 | 1.69, 5.6, 24 |
+
+The divider stays on VOUT with the regulation off, so at 1.47 V it is a cost of the mode. With 1.3 um devices and the rest of the controller the cost with REG low came to 13.1 nW at tt against 10 nW (`benches/controller.sp`), so the devices went to 0.65 um, which halves the current (0.99 nW from VOUT at 1.465 V) and with it doubles the DC time constant of the tap, about 46 us at tt before. Four equal 0.5 pF MIMs carry a step of VOUT to the tap at 93.8 % of its quarter with the comparator's gate on VDIV, so an 18 fF MIM from VDIV to VOUT makes up that gate (99.9 %, `doc/failures/divider-ac-ratio.md`).
+
+### Comparator
+
+A double-tail comparator: a clocked integrator of a native pair (nfet_05v0_nvt 4/18) with PMOS precharge, then a latch with its own clocked supply, whose release devices hold it until the integrator's outputs fall. A four-high StrongARM did not regenerate at VIN 0.5 V (`doc/failures/comparator-strongarm-stage.md`). Decision time at ss_cold and energy at tt, 250 kHz:
+
+| variant | decision at ss_cold, 375 kHz, 2 mV (ns) | supply at tt (nW) |
+|---|---|---|
+| first double tail, pair 4/18, latch supply 0.42/4 | decisions backwards at 2 mV | 7.9 |
+| tail cut by the outputs, precharge 0.42/1 | no decision | not run |
+| precharge 1/0.5, fast CLKB | 552 | 7.0 |
+| CLKB pull-down L 8, L 16 | 1165, 1204 | 5.35, 5.6 |
+| no hold devices, CLKB pull-down L 2, 4, 8, 12 | 506, 506, 515, 690 | 6.7, 6.4, 5.8, 5.1 |
+| hold and clear devices, CLKB pull-down L 6, release 0.42/1 | 587 | 4.96 |
+| the same, latch PMOS and release 1/1, hold 1/0.5 (kept) | 857 | 6.24 |
+
+The minimum latch gave an offset sigma of 8.7 mV over 10 seeds at tt, because the integrator's gain is only about 5 at 0.5 V and the latch PMOS (24 mV of threshold sigma at 0.42/0.5) sets the trip point (`doc/failures/comparator-latch-offset.md`). The kept latch gives 3.5 mV over seeds 1 to 10. At VOUT that is 14 mV, against the 60 mV half-band.
+
+### Clock gate
+
+The gate catches the decision in a NAND set-reset latch whose inputs are gated with CLK, copies it into a hold latch while CLK is high, and drives CLKG = CLK or HOLD. Its versions, from the gate bench at tt unless named (`benches/gate.sp`):
+
+| version | shortest CLKG low pulse (% of half a period) | HOLD moving after CLK falls (% of VIN) | supply with REG low (nW) |
+|---|---|---|---|
+| latch buffered straight onto the NOR | 3.4 | 103 | 10.4 |
+| HOLD cross-coupled with CLKGB | late decisions lost at ss_cold | not run | 10.8 |
+| reset input gated with the decision | not run | not run | 10.1 |
+| clocked HOLD without a keeper | a 684 ns phase 2 at tt, 2 errors at ss_cold | not run | not run |
+| keeper 2 um | 98.6 | 69 | not run |
+| faster CLKCB, keeper 3 or 4 um | 99.1 to 99.9 | 58, 48, 32 | not run |
+| output stage for 16 ns CLKG edges at ss_cold (MPO/MNO 19/9, NOR 40/32/8) | 99.7 | 39.4 | 9.54 |
+| output stage for 34 ns edges (MPO/MNO 8/4, NOR 16/12/3) | 99.3 | 70.8 | 5.85 |
+| output stage for 40 ns edges (MPO/MNO 6/3, NOR 12/9/2, kept), drawn phase generator as load, in `signoff run signoff/tahboost.toml` | 99.2 | 77.8 | 7.71 |
+
+The 16 ns stage matched the edges of the host's clock through 10 kOhm, but the controller then cost 13.1 nW with REG low and 23.4 nW with REG high against 10 and 20 nW (`benches/controller.sp` at tt). With the 8/4 stage CLKG had 34 ns edges at ss_cold, and the converter at ss_cold, VIN 0.5 V, 2 uA gave 1.2058 V against 1.2057 V and the same dead times to 0.6 ns (converter bench on the schematic), while the controller came to 8.0 and 19.0 nW on the phase generator's schematic and 21.24 nW with REG high on the drawn one. The kept 6/3 stage gives 40 ns edges at ss_cold on the phase generator's schematic (gate bench), and with the drawn phase generator 72.4 ns in the sign-off run, where the controller costs 9.78 nW with REG low and 20.76 nW with REG high, 0.76 nW over its row (`doc/failures/gate-supply-reg-low.md`). With it the specification's rows with REG low gave vout_min 1.1874 V and dead times of 146.2 and 145.2 ns at ss_cold (same run). HOLD moves part way when a decision reaches the gate within about 25 ns of the CLK fall, but a whole phase 2 still comes or is skipped at every corner (`doc/failures/gate-hold-caught-part-way.md`).
