@@ -1,6 +1,6 @@
 # tahboost
 
-XSCHEM_CELLS := sw_vdd sw_vout driver tahboost_nog
+XSCHEM_CELLS := sw_vdd sw_vout driver tahboost_nog tahboost_ref tahboost_div tahboost_cmp tahboost_gate
 NETLISTS := $(XSCHEM_CELLS:%=build/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON ?= python3
@@ -126,12 +126,19 @@ sweep: netlist layout-gds
 summary:
 	$(PYTHON) scripts/summary.py
 
+# The analog configurations run beside the main one, because each of them has
+# only three converter runs and would leave most cores idle on its own. Their
+# logs are printed in order once all have ended, and any failure fails the test.
+CONFIGS := signoff/tahboost.toml $(ANALOG_CONFIGS)
+
 test: netlist layout-gds
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/tahboost.toml $(SIGNOFF_FLAGS)
-	for config in $(ANALOG_CONFIGS); do signoff run $$config $(SIGNOFF_FLAGS) || exit 1; done
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	@mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config $(SIGNOFF_FLAGS) > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -20,7 +20,7 @@ vpin pin vin 0
 vclock clock_source 0 pulse(0 {vdd} 0 20n 20n {0.5/fclk-20n} {1/fclk})
 rclock clock_source clk 10k
 
-xdut vin vout 0 clk tahboost
+xdut vin vout 0 clk 0 tahboost
 
 * load: holds iload above 0.2 V, falls to zero at 0 V
 vload vout load 0

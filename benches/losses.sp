@@ -19,7 +19,7 @@ vpin pin vin 0
 vclock clock_source 0 pulse(0 {vdd} 0 20n 20n {0.5/fclk-20n} {1/fclk})
 rclock clock_source clk 10k
 
-xdut vin vout 0 clk tahboost
+xdut vin vout 0 clk 0 tahboost
 
 vload vout load 0
 bload load 0 i={iload}*min(max(v(load), 0)/0.2, 1)

@@ -16,7 +16,7 @@ vpin pin vin 0
 vclock clock_source 0 pulse(0 {vdd} 0 20n 20n {0.5/fclk-20n} {1/fclk})
 rclock clock_source clk 10k
 
-xdut vin vout 0 clk tahboost
+xdut vin vout 0 clk 0 tahboost
 
 * output capacitor current, from a bench copy of COUT as in the converter bench
 .param cout={300p*sw_cap_mim_ca/2e-15}

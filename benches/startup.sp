@@ -1,8 +1,9 @@
 * tahboost start-up: VIN ramps from zero with the load connected
 
-.param vdd=0.55 iload=2u fclk=250k
+.param vdd=0.55 iload=2u fclk=250k reg=0
 .param ramp=10 cycles=150 average=10
 .csparam vdd={vdd}
+.csparam reg={reg}
 .csparam fclk={fclk}
 .csparam cycles={cycles}
 .csparam average={average}
@@ -20,7 +21,11 @@ vsquare square 0 pulse(0 1 0 20n 20n {0.5/fclk-20n} {1/fclk})
 bclock clock_source 0 v=v(supply)*v(square)
 rclock clock_source clk 10k
 
-xdut vin vout 0 clk tahboost
+* REG from the same supply, high for the regulated mode
+breg reg_source 0 v={reg}*v(supply)
+rreg reg_source reg 10k
+
+xdut vin vout 0 clk reg tahboost
 
 vload vout load 0
 bload load 0 i={iload}*min(max(v(load), 0)/0.2, 1)
@@ -44,8 +49,9 @@ meas tran vout_before avg v(vout) from=$&check to=$&start
 * A converter that cannot carry its load settles low, where the sink has
 * backed off, and would reach 90 % of that at once. So we count start-up only
 * when the output has settled above 2.3 VIN (1.15 V at 0.5 V), with the whole
-* load current flowing.
-let floor = 2.3*vdd
+* load current flowing. A regulated output settles near 1.25 V at any VIN, and
+* must then be above 1.15 V, the floor of the regulated rows.
+let floor = (1 - reg)*2.3*vdd + reg*1.15
 let drift = abs(vout_final - vout_before)/(abs(vout_final) + 1m)
 let target = 0.9*vout_final
 * an output that never rose keeps this value, and is judged by started below

@@ -18,7 +18,7 @@ vsquare square 0 pulse(0 1 0 20n 20n {0.5/fclk-20n} {1/fclk})
 bclock clock_source 0 v=v(supply)*v(square)
 rclock clock_source clk 10k
 
-xdut vin vout 0 clk tahboost
+xdut vin vout 0 clk 0 tahboost
 
 vload vout load 0
 bload load 0 i={iload}*min(max(v(load), 0)/0.2, 1)

@@ -296,3 +296,88 @@ Findings on the drawn core, the model and the datasheet
        their out_of_reach records in the locked limits.
      - rows ``efficiency`` and ``efficiency_light``, printed as unmet;
        ``doc/sizing.md``; ``doc/losses.md``.
+   * - 22
+     - The locked out_of_reach records of ``efficiency`` and
+       ``efficiency_light`` were sentences, and sign-off reads each record
+       as a file, so both rows reported an error rather than standing as
+       out of reach, and the pending list blamed the tool.
+     - moderate
+     - The locked limits name six record files, ``doc/attempts/ROW-1.md``
+       to ``-3.md``, one attempt each, with what was changed, its figure at
+       ff_hot and the run that gave it. The pending rows of both lost their
+       'tool:' reasons.
+     - rows ``efficiency`` and ``efficiency_light``, printed as unmet and
+       out of reach.
+
+Findings on the pulse-skipping regulation plan
+----------------------------------------------
+
+One reading of the regulation plan against the built converter, at
+ordinary operation, at limits and mode changes, and against its budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A latch that closes on the falling edge of CLK samples the
+       comparator just as its reset starts, so it holds the reset level
+       every cycle: the converter never skips, or never pumps. A gate of
+       the form CLK or (REG and SKIP) cuts a phase 2 short when REG rises
+       while CLK is low.
+     - serious
+     - A NAND set-reset latch on the comparator's two outputs holds the
+       decision through the reset and powers up in pump. REG and the
+       decision reach the latch only while CLK is high, so CLKG = CLK or
+       HOLD changes only while CLK is high.
+     - rows ``reg_mode`` and ``reg_mode_vout`` (REG switched at eight
+       points of a cycle, both ways); the gate bench with late decisions;
+       the planted fault ``decision_without_latch``.
+   * - 24
+     - One transfer lifts VOUT by up to 79 mV at VIN 0.6 V and a skipped
+       period at 2 uA drops it by 27 mV, so the ripple reaches about
+       110 mV. At the start of a transfer C1T reaches about 1.53 V at tt and
+       1.65 V at ss, 0 C. At VIN 0.5 V and ss_cold the free-running output
+       (1.19 V) is under the trip point, so the loop never skips there.
+     - serious
+     - The budgets follow the physics: ripple under 120 mV, the highest
+       node under 1.7 V, the band judged on the average over whole cycles
+       with the trip point near 1.23 V, and ``vout_min`` held with REG high
+       (the loop never skips there).
+     - rows ``reg_ripple``, ``reg_node_max``, ``reg_vout`` and
+       ``reg_vout_min``.
+   * - 25
+     - An nfet_01v8_lvt input pair with its gates at 0.31 V sits about
+       0.25 V under threshold at ss_cold and needs about 5 us to decide,
+       against 1.33 us of half a period at 375 kHz.
+     - serious
+     - The comparator's input pair is native (nfet_05v0_nvt 4/18),
+       and its decision time is measured at VIN 0.5 V and 375 kHz with
+       2 mV of overdrive.
+     - row ``reg_decision_ns`` at every corner.
+   * - 26
+     - Four bare diodes sized for a nanoampere at tt carry tens of
+       picoamperes at ss_cold, so the tap lags VOUT by several periods and
+       the loop swings by several transfers.
+     - serious
+     - Four equal MIM capacitors across the diodes make the tap follow
+       VOUT at once, and the diodes set only its DC level. An 18 fF MIM
+       from the tap to VOUT makes up the comparator's gate on the tap, so a
+       step reaches it at a quarter and not 94 % of a quarter.
+     - the divider bench at every corner (rows ``reg_divider_ratio`` and
+       ``reg_divider_step``); the planted fault ``divider_without_capacitors``.
+   * - 27
+     - With REG low the clock gate drives the phase generator's input
+       from VIN, about 6 nW at 0.55 V and 250 kHz that the host's clock
+       paid before, and the divider stays on VOUT.
+     - moderate
+     - The comparator's clock is held low with REG low, and the cost with
+       REG low is budgeted at 10 nW. Every specification row is run with
+       REG low and the controller in place.
+     - rows ``reg_controller_nw`` and ``reg_controller_off_nw``; every
+       row of the specification.

@@ -38,6 +38,11 @@ RUNS = {
 for load, clock in LOAD_POINTS:
     RUNS[f"converter_{load:g}ua"] = ("converter", "tt", {"vdd": "0.55", "iload": f"{load:g}e-6", "fclk": f"{clock:g}e3"})
 
+# regulated mode, REG high, at a fixed 250 kHz
+REGULATED_LOADS = (0.2, 2)
+for load in REGULATED_LOADS:
+    RUNS[f"regulated_{load:g}ua"] = ("reg_waveforms", "tt", {"iload": f"{load:g}e-6"})
+
 WAVES = {
     "vout": "v(vout)",
     "c1t": "v(xdut.c1t)",
@@ -49,6 +54,7 @@ WAVES = {
     "p2b": "v(xdut.p2b)",
 }
 STARTUP_WAVES = {"vout": "v(vout)", "vin": "v(vin)"}
+REGULATED_WAVES = {"vout": "v(vout)", "clkg": "v(xdut.clkg)"}
 
 ROW_JUDGED = re.compile(r"^row [a-z_0-9]+, (met|missed) ")
 SWEEP_HEADER = ("corner", "VIN (V)", "load (uA)", "clock (kHz)", "Vout (V)", "efficiency (%)")
@@ -292,6 +298,25 @@ def plot_startup():
     finish(figure, axis, "startup.png", "Start-up from zero under 2 uA at 250 kHz, extracted core", "time (us)", "V")
 
 
+def plot_regulated():
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
+    for load, colour in zip(REGULATED_LOADS, ("tab:green", "tab:blue")):
+        data = read_wrdata(run_file(f"regulated_{load:g}ua", "reg_waveforms.txt"), REGULATED_WAVES)
+        time = microseconds(data) - microseconds(data)[0]
+        axes[0].plot(time, data["vout"], color=colour, label=f"VOUT, {load:g} uA")
+        axes[1].plot(time, data["clkg"], color=colour, label=f"CLKG, {load:g} uA")
+    axes[0].set_title("Output")
+    axes[1].set_title("Phase generator's clock (low: a transfer)")
+    for axis in axes:
+        axis.set_ylabel("V")
+        axis.grid(alpha=0.3)
+        axis.legend(loc="upper right", fontsize="small")
+    axes[-1].set_xlabel("time (us)")
+    figure.suptitle("Regulated mode at tt, VIN 0.55 V, 250 kHz, 20 cycles\ncore, phase generator and capacitors extracted, controller schematic")
+    figure.tight_layout()
+    save(figure, "regulated.png")
+
+
 def sweep_curve(points, corner, vin=None, load=None):
     """Efficiency against load (vin given) or VIN (load given), and the points that failed."""
     curve, failed = [], []
@@ -343,22 +368,28 @@ def plot_efficiency_vin(points):
     finish(figure, axis, "efficiency_vin.png", "Model efficiency against VIN at 2 uA, 250 kHz", "VIN (V)" + note, "efficiency (%)")
 
 
+WAVE_PLOTS = {"gates": plot_gates, "ripple": plot_ripple, "startup": plot_startup, "regulated": plot_regulated}
+SWEEP_PLOTS = {"efficiency_load": plot_efficiency_load, "efficiency_vin": plot_efficiency_vin}
+PLOTS_DRAWN = [*WAVE_PLOTS, *SWEEP_PLOTS]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", nargs="*", choices=list(RUNS), default=list(RUNS),
                         help="runs to make before drawing (default all, none to draw from build/plots)")
     parser.add_argument("--sweep", type=Path, default=SWEEP, help="model sweep table")
+    parser.add_argument("--plots", nargs="*", choices=PLOTS_DRAWN, default=PLOTS_DRAWN,
+                        help="plots to draw (default all)")
     arguments = parser.parse_args()
 
     try:
         if arguments.runs:
             simulate_all(arguments.runs)
-        plot_gates()
-        plot_ripple()
-        plot_startup()
-        points = read_sweep(ROOT / arguments.sweep)
-        plot_efficiency_load(points)
-        plot_efficiency_vin(points)
+        for plot in arguments.plots:
+            if plot in SWEEP_PLOTS:
+                SWEEP_PLOTS[plot](read_sweep(ROOT / arguments.sweep))
+            else:
+                WAVE_PLOTS[plot]()
     except PlotError as error:
         sys.exit(f"datasheet_plots: {error}")
 

@@ -14,10 +14,12 @@ if not table.startswith("| Row |"):
 
 block = (
     "<!-- results: written by `make summary` from build/signoff/tahboost/spec/table.md -->\n"
-    "From the last `signoff run signoff/tahboost.toml`. Every row there runs with every block\n"
-    "extracted: tahboost_core, tahboost_nog and tahboost_caps, each from its drawn layout. Only the\n"
-    "wires between the blocks are estimates (spice/tahboost.spice). Worst is the worst value over\n"
-    "the corners and mismatch samples that the row covers.\n\n"
+    "From the last `signoff run signoff/tahboost.toml`. Every row there runs with the converter's\n"
+    "blocks extracted: tahboost_core, tahboost_nog and tahboost_caps, each from its drawn layout.\n"
+    "The regulation controller (tahboost_ref, tahboost_div, tahboost_cmp and tahboost_gate) is not\n"
+    "drawn yet and runs from its schematics in every row, with REG low in the specification's rows.\n"
+    "The wires between the blocks are estimates (spice/tahboost.spice, spice/tahboost_reg.spice).\n"
+    "Worst is the worst value over the corners and mismatch samples that the row covers.\n\n"
     f"{table}\n"
     "<!-- /results -->"
 )

@@ -61,6 +61,20 @@ def test_startup_waveform_bench(bench):
     assert at("vout", 8e-6) == pytest.approx(1.2 * (1 - math.exp(-1)), rel=1e-3)
 
 
+def test_regulated_waveform_bench(monkeypatch, tmp_path):
+    # the regulated stand-in over cycles 4 to 9: two periods of its 30 mV saw
+    monkeypatch.setitem(FIGURES, "reg_waveforms.sp", ("vout_average", "ripple_mv"))
+    figures = run_bench(tmp_path, "reg_waveforms.sp", "regulated_transfers.spice", fclk="1Meg", settle=4, cycles=6)
+    check(figures, vout_average=1.245, ripple_mv=30)
+
+    data = plots.read_wrdata(tmp_path / "reg_waveforms.txt", plots.REGULATED_WAVES)
+    at = lambda name, time: np.interp(time, data["time"], data[name])
+    assert data["time"][0] == pytest.approx(4e-6) and data["time"][-1] == pytest.approx(10e-6)
+    # CLKG low from 4.46 to 4.96 us, with the transfer at 4.505 us, and high after it
+    assert at("clkg", 4.7e-6) == pytest.approx(0) and at("clkg", 5.5e-6) == pytest.approx(0.55)
+    assert at("vout", 4.605e-6) == pytest.approx(1.26, rel=1e-4)
+
+
 # exit of signoff sim
 
 @pytest.fixture

@@ -2,7 +2,7 @@
 
 .include stand_in_parts.spice
 
-.subckt tahboost VIN VOUT VSS CLK
+.subckt tahboost VIN VOUT VSS CLK REG
 
 iin VIN VSS 20u
 rclk CLK VSS 1meg

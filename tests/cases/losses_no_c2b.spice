@@ -51,7 +51,7 @@ vgate g vss 1
 xc1 g kick mim_cap
 .ends
 
-.subckt tahboost VIN VOUT VSS CLK
+.subckt tahboost VIN VOUT VSS CLK REG
 
 iin VIN VSS 20u
 rclk CLK VSS 1meg

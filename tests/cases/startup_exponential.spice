@@ -1,6 +1,6 @@
 * Start-up stand-in: output rises to 1.2 V with an 8 us time constant
 
-.subckt tahboost VIN VOUT VSS CLK
+.subckt tahboost VIN VOUT VSS CLK REG
 
 rin VIN VSS 1meg
 rclk CLK VSS 1meg

@@ -1,6 +1,6 @@
 * Start-up stand-in: output still rising at 10 mV per microsecond
 
-.subckt tahboost VIN VOUT VSS CLK
+.subckt tahboost VIN VOUT VSS CLK REG
 rin VIN VSS 1meg
 rclk CLK VSS 1meg
 vout VOUT VSS pwl(0 0 150u 1.5)

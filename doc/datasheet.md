@@ -1,10 +1,10 @@
 # tahboost datasheet
 
-tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 for the always-on domain of a wearable chip. It takes a 0.5 to 0.6 V thermoelectric or photovoltaic cell on VIN and makes a rail near 1.4 V on VOUT at microamps, clocked by the host's always-on oscillator. At the typical corner, with 0.55 V in, 2 uA out and a 250 kHz clock, it gives 1.465 V at 66.7 % efficiency with every block extracted, the phase generator and the gate drive counted, and starts from zero in 23.6 cycles (`signoff run signoff/tahboost.toml -j 6`, results below).
+tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 for the always-on domain of a wearable chip. It takes a 0.5 to 0.6 V thermoelectric or photovoltaic cell on VIN and makes a rail near 1.4 V on VOUT at microamps, clocked by the host's always-on oscillator. At the typical corner, with 0.55 V in, 2 uA out and a 250 kHz clock, it gives 1.465 V at 66.5 % efficiency with every block of the converter extracted, the phase generator and the gate drive counted, and starts from zero in 23.6 cycles (`signoff run signoff/tahboost.toml`, results below, with REG low). With REG high it holds VOUT near 1.25 V by skipping cycles (Regulated mode, below).
 
 Two 100 pF flying capacitors (C1, C2) charge in parallel from VIN while P1 is high, and are stacked on VIN while P2B is low, so C1T reaches 3 VIN and SWvout passes the charge to the 300 pF output capacitor. The switches above VIN drive their own gates: the gates of SWvdd1 and SWvdd2 rise only to their own capacitor node, and the gate of SWvout swings between C2T (2 VIN) and VOUT and gives its charge back to C2. Everything runs from VIN, so the converter starts by itself with its load connected. The README describes the design in more detail.
 
-The results at each corner, the ratings, the gate swings, the model's agreement and the area come from ngspice on the extracted layout of every block: the core (tahboost_core), the phase generator (tahboost_nog) and the capacitors (tahboost_caps). The load table, the model's parameters, the efficiency curves, the plots and the loss table come from runs made before the phase generator and the capacitors were drawn, on the extracted core with the phase generator's schematic and estimated bottom plates. Each says so, and they were not run again.
+The results at each corner, the ratings, the gate swings, the model's agreement, the regulated mode and the area come from ngspice on the extracted layout of the converter's blocks: the core (tahboost_core), the phase generator (tahboost_nog) and the capacitors (tahboost_caps). The regulation controller is not drawn yet, and every run takes it from its schematics, with REG low but for the regulated mode. The load table, the model's parameters, the efficiency curves, the plots and the loss table come from runs made before the phase generator and the capacitors were drawn, on the extracted core with the phase generator's schematic and estimated bottom plates. Each says so, and they were not run again.
 
 ## Pins
 
@@ -14,6 +14,7 @@ The results at each corner, the ratings, the gate swings, the model's agreement 
 | VOUT | output | about 3 VIN less the drop under load. COUT (300 pF) is inside the block. |
 | VSS | ground | |
 | CLK | input | 50 % square wave at VIN level, 25 to 375 kHz |
+| REG | input | VIN level. High: pulse-skipping regulation near 1.25 V. Low: the free-running converter. It may change at any point of the cycle and acts on the next phase 2. |
 
 The drawn core (tahboost_core) has the ports VIN, VOUT, VSS, C1T, C1B, C2T, C2B, P1, P1D and P2B. The drawn capacitor block (tahboost_caps) has C1T, C1B, C2T, C2B, VOUT and VSS, with the bottom (metal-3) plates on C1B, C2B and VSS.
 
@@ -25,8 +26,9 @@ The drawn core (tahboost_core) has the ports VIN, VOUT, VSS, C1T, C1B, C2T, C2B,
 | temperature | 0 | 27 | 70 | C |
 | CLK frequency | 25 | 250 | 375 | kHz |
 | load current, with the clock at 125 kHz per uA | 0.2 | 2 | 3 | uA |
+| load current with REG high, at a fixed 250 kHz | 0 | 2 | 2 | uA |
 
-Every testbench feeds VIN from a 10 Ohm source with 1 nF at the pin, drives CLK through 10 kOhm with 20 ns edges, and loads VOUT with a current sink that holds its value above 0.2 V. The corners are tt (0.55 V, 27 C), ss_cold (ss, 0.5 V, 0 C, low resistors and capacitors) and ff_hot (ff, 0.6 V, 70 C, high resistors and capacitors). A row that names its own VIN overrides the corner's.
+Every testbench feeds VIN from a 10 Ohm source with 1 nF at the pin, drives CLK and REG through 10 kOhm with 20 ns edges, and loads VOUT with a current sink that holds its value above 0.2 V. The corners are tt (0.55 V, 27 C), ss_cold (ss, 0.5 V, 0 C, low resistors and capacitors) and ff_hot (ff, 0.6 V, 70 C, high resistors and capacitors). A row that names its own VIN overrides the corner's.
 
 ## Absolute maximum ratings
 
@@ -35,30 +37,30 @@ Every testbench feeds VIN from a 10 Ohm source with 1 nF at the pin, drives CLK 
 | VIN | 0.6 | V |
 | any node, VOUT included | 1.8 | V |
 
-Every device is a 1.8 V device. The highest node is C1T (3 VIN), with the SWvdd1 gate on it, and it is highest with no load. With VIN at 0.6 V it reaches 1.785 V at tt, 1.787 V at ss_cold and 1.745 V at ff_hot (row node_max of `signoff run signoff/tahboost.toml`, every block extracted). VIN must therefore stay at or under 0.6 V.
+Every device of the core, the phase generator and the capacitors is a 1.8 V device, and the controller's 5 V devices (its natives and thick-oxide diodes) see under VIN. The highest node is C1T (3 VIN), with the SWvdd1 gate on it, and it is highest with no load. With VIN at 0.6 V it reaches 1.785 V at tt, 1.787 V at ss_cold and 1.743 V at ff_hot with REG low (row node_max of `signoff run signoff/tahboost.toml`, the converter's blocks extracted), and 1.651 V with REG high (row reg_node_max). VIN must therefore stay at or under 0.6 V.
 
 ## Results at each corner
 
-From the last `signoff run signoff/tahboost.toml -j 6`, with every block extracted. The figures with a row come from that run's `spec/values.csv`, and the ripple and the reverse charge from the converter bench's logs in the same run (`build/signoff/tahboost/spec/converter/CORNER.../run.log`).
+From the last `signoff run signoff/tahboost.toml`, with the converter's blocks extracted, the controller from its schematics and REG low. The figures with a row come from that run's `spec/values.csv`, and the ripple and the reverse charge from the converter bench's logs in the same run (`build/signoff/tahboost/spec/converter/CORNER.../run.log`).
 
 | figure | row | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
 | Vout at VIN 0.55 V | function | at least 1.30 | 1.465 | 1.436 | 1.367 | V |
-| Vout at VIN 0.5 V | vout_min | at least 1.15 | 1.317 | 1.188 | 1.228 | V |
-| efficiency at VIN 0.55 V | efficiency_typ, efficiency | at least 65 at tt, 55 at every corner | 66.7 | 66.6 | 39.4, missed | % |
-| efficiency at 0.2 uA, 25 kHz, VIN of the corner | efficiency_light | at least 50 | 62.9 | 67.9 | 7.5, missed | % |
+| Vout at VIN 0.5 V | vout_min | at least 1.15 | 1.317 | 1.187 | 1.228 | V |
+| efficiency at VIN 0.55 V | efficiency_typ, efficiency | at least 65 at tt, 55 at every corner | 66.5 | 66.5 | 38.8, missed | % |
+| efficiency at 0.2 uA, 25 kHz, VIN of the corner | efficiency_light | at least 50 | 62.6 | 67.8 | 7.2, missed | % |
 | output ripple at VIN 0.55 V, last cycle | | | 23.6 | 21.1 | 39.0 | mV |
 | reverse charge from VOUT at VIN 0.55 V, per cycle | | | 0.94 | 0.76 | 5.87 | pC |
 | start-up to 90 % of final Vout, VIN of the corner | startup | at most 100 | 23.6 | 45.0 | 18.6 | cycles |
 | start-up over 10 mismatch samples | startup_mismatch | at most 100 | | 44.0 to 48.1 | | cycles |
 | start-up at VIN 0.4 V, 0.2 uA, 25 kHz | startup_low (stretch) | at most 100 | 22.6 | | | cycles |
-| input power with no load, VIN of the corner | noload_power | at most 1.5 | 1.328 | | | uW |
-| highest node with no load at VIN 0.6 V | node_max | at most 1.8 | 1.785 | 1.787 | 1.745 | V |
+| input power with no load, VIN of the corner | noload_power | at most 1.5 | 1.337 | | | uW |
+| highest node with no load at VIN 0.6 V | node_max | at most 1.8 | 1.785 | 1.787 | 1.743 | V |
 | dead time, P1D falling to P2B falling, 25 and 250 kHz | dead_time_phase1_end | at most 200 | 120.1, 120.3 | 146.2, 146.2 | 81.5, 81.5 | ns |
 | dead time, P2B rising to P1 rising, 25 and 250 kHz | dead_time_phase2_end | at most 200 | 106.7, 107.0 | 145.2, 145.2 | 62.4, 62.4 | ns |
-| dead time less twice the slowest switch turn-off, VIN 0.55 V | dead_time_margin | at least 0 | -1.5, missed | -266.5, missed | 28.6 | ns |
+| dead time less twice the slowest switch turn-off, VIN 0.55 V | dead_time_margin | at least 0 | -0.4, missed | -267.1, missed | 29.3 | ns |
 
-At ff_hot efficiency misses both its rows, at 2 uA and at light load, because the lvt PMOS switches leak at 70 C on the fast corner (see Losses below). At ss_cold the dead time is shorter than twice the slowest switch turn-off, because the lvt gates run in weak inversion there, and at tt it is 1.5 ns short. All three rows are listed in signoff/pending with their attempts.
+At ff_hot efficiency misses both its rows, at 2 uA and at light load, because the lvt PMOS switches leak at 70 C on the fast corner (see Losses below). At ss_cold the dead time is shorter than twice the slowest switch turn-off, because the lvt gates run in weak inversion there, and at tt it is 0.4 ns short. All three rows are listed in signoff/pending with their attempts.
 
 ### Load at the typical corner
 
@@ -73,6 +75,39 @@ These come from the converter bench at tt and VIN 0.55 V, with the clock scaled 
 | 3 | 375 | 1.458 | 67.3 | 23.8 |
 
 The slow-switching output resistance falls as the clock rises, so scaling the clock with the load keeps the drop across it, and Vout, nearly constant.
+
+## Regulated mode
+
+With REG high the controller skips phase 2 whenever VOUT is above its trip point, 4 VREF (1.235 V at tt, VREF 308.7 mV in the regulated bench), and VOUT is held near 1.25 V from a fixed 250 kHz clock. The figures come from `signoff run signoff/tahboost.toml`, with the core, the phase generator and the capacitors extracted and the controller (tahboost_ref, tahboost_div, tahboost_cmp, tahboost_gate) from its schematics, as it is not drawn yet. Averages and efficiencies are taken over whole regulation cycles, from one transfer to the last one in a window of 25 cycles (80 at 0.2 uA) after 15 cycles of settling; the ripple is the larger of the window's peak to peak and the step of the last transfer.
+
+| figure | row | limit | tt | ss_cold | ff_hot | unit |
+|---|---|---|---|---|---|---|
+| average Vout at VIN 0.55 V, no load, 0.2 uA, 2 uA | reg_vout | 1.19 to 1.31 | 1.259, 1.262, 1.242 | 1.251, 1.251, 1.226 | 1.237, 1.236, 1.215 | V |
+| average Vout at VIN 0.6 V, no load, 0.2 uA, 2 uA | reg_vout | 1.19 to 1.31 | 1.279, 1.280, 1.253 | 1.273, 1.265, 1.230 | 1.353, 1.342 (missed), 1.218 | V |
+| average Vout at 2 uA over 10 mismatch samples, VIN 0.55 V | reg_vout_mismatch | 1.19 to 1.31 | 1.222 to 1.276 | | | V |
+| Vout at VIN 0.5 V, 2 uA | reg_vout_min | at least 1.15 | 1.236 | 1.190 | 1.184 | V |
+| ripple at VIN 0.55 V, no load, 0.2 uA, 2 uA | reg_ripple | at most 120 | 62.9, 62.6, 78.4 | 53.0, 54.8, 67.3 | 74.7, 108.1, 120.6 (missed) | mV |
+| ripple at VIN 0.6 V, no load, 0.2 uA, 2 uA | reg_ripple | at most 120 | 84.5, 84.0, 99.0 | 72.8, 74.7, 76.9 | 128.4, 193, 191 (missed) | mV |
+| efficiency at VIN 0.55 V, 2 uA | reg_efficiency | at least 60 | 66.2 | 63.8 | 38.3, missed | % |
+| efficiency at VIN 0.55 V, 0.2 uA | reg_efficiency_light | at least 55 | 62.7 | 63.8 | 7.7, missed | % |
+| input power with no load, VIN 0.55 V | reg_noload_power | at most 0.5 | 0.067 | | | uW |
+| highest node with no load at VIN 0.6 V | reg_node_max | at most 1.7 | 1.619 | 1.583 | 1.651 | V |
+| start-up to 90 % of final Vout, 2 uA | reg_startup | at most 100 | 18.6 | 44.2 | not settled, missed | cycles |
+| comparator decision, 2 mV overdrive, VIN 0.5 V, 375 kHz | reg_decision_ns | at most 1333 | 165 | 821 | 82 | ns |
+| shortest CLKG low pulse with REG switched at eight points both ways | reg_mode | at least 90 | 98.7 | 94.9 | 99.3 | % of half a period |
+| lowest Vout while REG is switched | reg_mode_vout | at least 1.15 | 1.256 | 1.180 | 1.250 | V |
+| divider tap less VOUT/4 at 1.25 V | reg_divider_ratio | -1 to 1 | 0.000 | 0.000 | 0.000 | mV |
+| divider tap's step 1 us after a 50 mV step of VOUT | reg_divider_step | at least 90 | 99.85 | 99.18 | 99.88 | % of a quarter |
+| phase 2 pulses present or missing against the decisions | reg_gate_pattern | 0 | 0 | 0 | 0 | cycles |
+| skipped cycles after power-up | reg_gate_powerup | 0 | 0 | 0 | 0 | cycles |
+| controller supply, REG high, a transfer every cycle | reg_controller_nw | at most 20 | 20.76, missed | | | nW |
+| controller supply, REG low, VOUT 1.465 V | reg_controller_off_nw | at most 10 | 9.78 | | | nW |
+
+At tt and ss_cold every row is met but the controller's supply with REG high, 0.76 nW over after three attempts. At ff_hot the comparator calls a transfer in the cycle after each skipped one while VOUT is well above the trip point, so at VIN 0.6 V the average settles at 1.35 V and the ripple doubles, and the start-up bench finds the output still moving by 1.9 % between its last two 10-cycle averages (`doc/failures/regulation-ff-hot-decisions.md`). The efficiency rows miss at ff_hot for the leakage of the PMOS switches, as with REG low. All of these stand in signoff/pending. The divider's DC error is zero to the bench's precision because its four diodes are alike without mismatch; its mismatch is judged through reg_vout_mismatch. The 5 V devices of the controller (the natives of the reference and the comparator, and the reference's thick-oxide diodes) see at most VIN.
+
+![regulated mode](regulated.png)
+
+VOUT and CLKG (the phase generator's clock, low for a transfer) over 20 cycles at tt, VIN 0.55 V, 250 kHz, at 0.2 and 2 uA, after 15 cycles of settling, from `signoff sim signoff/tahboost.toml reg_waveforms --corner tt --at iload=0.2e-6` and `--at iload=2e-6` (converter blocks extracted, controller from its schematics), drawn by `python3 scripts/datasheet_plots.py --runs --plots regulated`.
 
 ## Model
 
@@ -97,13 +132,13 @@ Every parameter comes from block runs that the model bench (`scripts/model_bench
 
 These are from `make model` (`signoff sim signoff/tahboost.toml model`), each corner at its own VIN, run on the extracted core before the phase generator and the capacitors were drawn. With the drawn capacitor block the capacitor deck reads C1 and C2 as 104.5 pF at tt, because Magic's extraction also counts metal 4 over metal 3 under the MIM (`doc/layout.md`). The bottom-plate fraction, the parasitic capacitance of C1B over C1, is 0.93 % at tt, 1.05 % at ss_cold and 0.77 % at ff_hot. The drive deck runs at 25 and 250 kHz, and the standing current is the difference of the two charges per cycle. At ss_cold it is below what that split resolves and reads slightly negative. The same runs compare the model with the converter bench at 2 uA and 250 kHz:
 
-| corner | VIN | Vout, model | Vout, every block extracted | error (row model_agreement, at most 3 %) | efficiency, model | efficiency, every block extracted |
+| corner | VIN | Vout, model | Vout, converter blocks extracted | error (row model_agreement, at most 3 %) | efficiency, model | efficiency, converter blocks extracted |
 |---|---|---|---|---|---|---|
-| tt | 0.55 V | 1.464 V | 1.465 V | 0.08 % | 66.9 % | 66.7 % |
-| ss_cold | 0.5 V | 1.182 V | 1.188 V | 0.49 % | 61.9 % | 62.9 % |
-| ff_hot | 0.6 V | 1.515 V | 1.506 V | 0.62 % | 39.1 % | 38.2 % |
+| tt | 0.55 V | 1.464 V | 1.465 V | 0.08 % | 66.9 % | 66.5 % |
+| ss_cold | 0.5 V | 1.182 V | 1.187 V | 0.43 % | 61.9 % | 62.8 % |
+| ff_hot | 0.6 V | 1.515 V | 1.505 V | 0.65 % | 39.1 % | 37.6 % |
 
-This comparison is from the model bench of the last `signoff run signoff/tahboost.toml -j 6`. The model is within 0.7 % of the transistors on Vout at every corner, and within 1.1 points on efficiency. `doc/sweep.md` gives the same comparison at every VIN. At ff_hot and light load it overstates the leakage a little (6.4 % against 7.6 % at 0.2 uA, 25 kHz and VIN 0.6 V), because the off currents of SWvdd1 and SWvdd2 take the voltage slope of SWvout's.
+This comparison is from the model bench of the last `signoff run signoff/tahboost.toml` (converter blocks extracted, controller from its schematics, REG low). The model is within 0.7 % of the transistors on Vout at every corner, and within 1.5 points on efficiency. `doc/sweep.md` gives the same comparison at every VIN. At ff_hot and light load it overstates the leakage a little (6.4 % against 7.6 % at 0.2 uA, 25 kHz and VIN 0.6 V), because the off currents of SWvdd1 and SWvdd2 take the voltage slope of SWvout's.
 
 ## Efficiency over load and VIN
 
@@ -133,12 +168,12 @@ The gates of SWvdd1 and SWvdd2 are pulled to VSS while P1D is high and follow th
 
 The three self-controlled gates with their own nodes, and the phases at the core's inputs, over the last two of 42 cycles at tt, 0.55 V, 2 uA, 250 kHz (`signoff sim signoff/tahboost.toml waveforms --corner tt`, extracted core, drawn by `make plots`).
 
-The converter bench prints each swing over the last cycle at VIN 0.55 V, 2 uA, 250 kHz (from the same `signoff run signoff/tahboost.toml -j 6` as the results above, every block extracted):
+The converter bench prints each swing over the last cycle at VIN 0.55 V, 2 uA, 250 kHz (from the same `signoff run signoff/tahboost.toml` as the results above, the converter's blocks extracted, REG low):
 
 | gate | swings between | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|
-| SWvdd1 | VSS and C1T | 1.628 | 1.622 | 1.566 | V |
-| SWvdd2 | VSS and C2T | 1.087 | 1.082 | 1.061 | V |
+| SWvdd1 | VSS and C1T | 1.627 | 1.624 | 1.567 | V |
+| SWvdd2 | VSS and C2T | 1.086 | 1.084 | 1.061 | V |
 | SWvout | C2T and VOUT | 0.483 | 0.446 | 0.440 | V |
 
 ## Start-up
