@@ -245,6 +245,18 @@ def finish(figure, axis, name, title, xlabel, ylabel, legend="best"):
     save(figure, name)
 
 
+def finish_stack(figure, axes, name, title, legend):
+    """finish() for plots of stacked axes with a shared time axis."""
+    for axis in axes:
+        axis.set_ylabel("V")
+        axis.grid(alpha=0.3)
+        axis.legend(loc=legend, fontsize="small")
+    axes[-1].set_xlabel("time (us)")
+    figure.suptitle(title)
+    figure.tight_layout()
+    save(figure, name)
+
+
 def microseconds(data):
     return 1e6 * data["time"]
 
@@ -268,14 +280,8 @@ def plot_gates():
     axes[3].plot(time, data["c2t"], "--", label="C2T")
     axes[3].plot(time, data["vout"], ":", label="VOUT")
     axes[3].set_title("SWvout")
-    for axis in axes:
-        axis.set_ylabel("V")
-        axis.grid(alpha=0.3)
-        axis.legend(loc="center right", fontsize="small")
-    axes[-1].set_xlabel("time (us)")
-    figure.suptitle("Gate swings at tt, VIN 0.55 V, 2 uA, 250 kHz, extracted core")
-    figure.tight_layout()
-    save(figure, "gate_swings.png")
+    finish_stack(figure, axes, "gate_swings.png", "Gate swings at tt, VIN 0.55 V, 2 uA, 250 kHz, extracted core",
+                 "center right")
 
 
 def plot_ripple():
@@ -307,14 +313,9 @@ def plot_regulated():
         axes[1].plot(time, data["clkg"], color=colour, label=f"CLKG, {load:g} uA")
     axes[0].set_title("Output")
     axes[1].set_title("Phase generator's clock (low: a transfer)")
-    for axis in axes:
-        axis.set_ylabel("V")
-        axis.grid(alpha=0.3)
-        axis.legend(loc="upper right", fontsize="small")
-    axes[-1].set_xlabel("time (us)")
-    figure.suptitle("Regulated mode at tt, VIN 0.55 V, 250 kHz, 20 cycles\ncore, phase generator and capacitors extracted, controller schematic")
-    figure.tight_layout()
-    save(figure, "regulated.png")
+    finish_stack(figure, axes, "regulated.png",
+                 "Regulated mode at tt, VIN 0.55 V, 250 kHz, 20 cycles\n"
+                 "core, phase generator and capacitors extracted, controller schematic", "upper right")
 
 
 def sweep_curve(points, corner, vin=None, load=None):
@@ -386,10 +387,13 @@ def main():
         if arguments.runs:
             simulate_all(arguments.runs)
         for plot in arguments.plots:
-            if plot in SWEEP_PLOTS:
-                SWEEP_PLOTS[plot](read_sweep(ROOT / arguments.sweep))
-            else:
+            if plot in WAVE_PLOTS:
                 WAVE_PLOTS[plot]()
+        sweep_plots = [plot for plot in arguments.plots if plot in SWEEP_PLOTS]
+        if sweep_plots:
+            points = read_sweep(ROOT / arguments.sweep)
+            for plot in sweep_plots:
+                SWEEP_PLOTS[plot](points)
     except PlotError as error:
         sys.exit(f"datasheet_plots: {error}")
 

@@ -114,6 +114,25 @@ def run_bench(folder, bench, case, corner=None, **params):
     return run_deck(deck, FIGURES[bench], MAY_FAIL.get(bench, ()))
 
 
+def run_cell_bench(folder, bench, cell, case, figures, extra=(), drop=()):
+    """Runs a bench with its cell's netlist swapped for a stand-in.
+
+    The lines of extra follow the stand-in, and each line of drop is taken out
+    of the bench; every one of them must be there once.
+    """
+    circuit = f".include ../build/{cell}.spice"
+    lines = (BENCHES / bench).read_text().splitlines()
+    for line in (circuit, *drop):
+        assert lines.count(line) == 1, f"{bench} has no single line {line!r}"
+    for line in drop:
+        lines.remove(line)
+    index = lines.index(circuit)
+    lines[index:index + 1] = [f".include {CASES / case}", *extra]
+    deck = folder / bench
+    deck.write_text("\n".join(lines) + "\n")
+    return run_deck(deck, figures)
+
+
 def check(figures, **expected):
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=REL, abs=1e-6), name

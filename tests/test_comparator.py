@@ -2,23 +2,14 @@
 
 import pytest
 
-from test_benches import BENCHES, CASES, BenchError, check, run_deck
+from test_benches import BenchError, check, run_cell_bench
 
-CIRCUIT = ".include ../build/tahboost_cmp.spice"
 FIGURES = ("decision_ns", "decision_p_ns", "decision_n_ns", "reset_ns", "quiet_na", "supply_nw")
 
 
 def run_comparator(folder, case):
-    lines = (BENCHES / "comparator.sp").read_text().splitlines()
-    assert lines.count(CIRCUIT) == 1, f"comparator.sp has no single line {CIRCUIT!r}"
-
     # The stand-ins are timed for a 1 MHz clock, and the last .param wins.
-    index = lines.index(CIRCUIT)
-    lines[index:index + 1] = [f".include {CASES / case}", ".param fclk=1Meg"]
-
-    deck = folder / "comparator.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return run_deck(deck, FIGURES)
+    return run_cell_bench(folder, "comparator.sp", "tahboost_cmp", case, FIGURES, extra=[".param fclk=1Meg"])
 
 
 @pytest.fixture(scope="module")

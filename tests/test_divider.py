@@ -2,8 +2,7 @@
 
 import pytest
 
-from test_benches import BenchError, check
-from test_reference import run_cell_bench
+from test_benches import BenchError, check, run_cell_bench
 
 FIGURES = ("div_error_mv", "div_step_pct", "div_settle_us", "div_current_na")
 

@@ -2,9 +2,8 @@
 
 import pytest
 
-from test_benches import BENCHES, CASES, BenchError, check, run_deck
+from test_benches import BenchError, check, run_cell_bench
 
-CIRCUIT = ".include ../build/tahboost_gate.spice"
 LOAD = ".include ../build/tahboost_nog.spice"
 FIGURES = (
     "clkg_low_min_pct", "pattern_errors", "clkc_errors", "clkg_edge_ns",
@@ -21,15 +20,8 @@ IDEAL = dict(
 
 
 def run_gate(folder, case):
-    lines = (BENCHES / "gate.sp").read_text().splitlines()
-    assert lines.count(CIRCUIT) == 1, f"gate.sp has no single line {CIRCUIT!r}"
-    assert lines.count(LOAD) == 1, f"gate.sp has no single line {LOAD!r}"
-    lines.remove(LOAD)
-    index = lines.index(CIRCUIT)
-    lines[index:index + 1] = [f".include {CASES / case}", ".param fclk=1Meg"]
-    deck = folder / "gate.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return run_deck(deck, FIGURES)
+    # Each stand-in brings its own phase-generator load, on a 1 MHz clock.
+    return run_cell_bench(folder, "gate.sp", "tahboost_gate", case, FIGURES, extra=[".param fclk=1Meg"], drop=[LOAD])
 
 
 @pytest.fixture

@@ -1,30 +1,13 @@
 """Tests of the figures printed by the reference bench."""
 
-from pathlib import Path
-
 import pytest
 
-from test_benches import BenchError, check, run_deck
-
-TESTS = Path(__file__).resolve().parent
-BENCHES = TESTS.parent / "benches"
-CASES = TESTS / "cases"
+from test_benches import BenchError, check, run_cell_bench
 
 FIGURES = (
     "vref_mv", "ref_supply_na", "ref_low_mv",
     "ref_over_10us_mv", "ref_over_100us_mv", "ref_over_1ms_mv",
 )
-
-
-def run_cell_bench(folder, bench, cell, case, figures):
-    """Runs a bench with its cell's netlist swapped for a stand-in."""
-    circuit = f".include ../build/{cell}.spice"
-    lines = (BENCHES / bench).read_text().splitlines()
-    assert lines.count(circuit) == 1, f"{bench} has no single line {circuit!r}"
-    lines[lines.index(circuit)] = f".include {CASES / case}"
-    deck = folder / bench
-    deck.write_text("\n".join(lines) + "\n")
-    return run_deck(deck, figures)
 
 
 def reference(folder, case):
