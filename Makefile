@@ -8,7 +8,7 @@ PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 SIGNOFF_FLAGS ?= -j $(shell nproc)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout-gds layout layout-png plots sim-typ start noload switches losses crossings model sweep summary test clean
+.PHONY: all netlist layout-gds extracted layout layout-png plots sim-typ start noload switches losses crossings model sweep summary test clean
 
 all: netlist
 
@@ -36,7 +36,22 @@ $(LAYOUTS): build/%.gds:
 	$(MAGIC) layout/$*.tcl < /dev/null > build/$*.magic.log 2>&1 || { tail -5 build/$*.magic.log >&2; exit 1; }
 	@test -s $@ || { grep -i error build/$*.magic.log >&2; echo "$@: not written" >&2; exit 1; }
 
-layout: netlist layout-gds
+# The core's switches are drawn as 5 um fingers, which Magic writes as 408
+# devices. Every run simulates its extraction with each set of parallel fingers
+# as one device of m fingers, which is about four times faster and gives the same
+# figures. signoff checks it against the schematic and Magic's capacitance.
+# Magic's own netlist is asked for with the configuration's extracted path
+# emptied, because signoff extract returns the given one where it is set.
+MERGED := build/merged/tahboost_core.spice
+
+$(MERGED): build/tahboost_core.gds $(NETLISTS) spice/tahboost_core.spice scripts/merge_fingers.py
+	@mkdir -p build/merged
+	signoff extract signoff/tahboost_core.toml tahboost_core -D core_extracted= > /dev/null
+	$(PYTHON) scripts/merge_fingers.py build/extracted/tahboost_core.spice $@
+
+extracted: $(MERGED)
+
+layout: netlist layout-gds extracted
 	for config in $(ANALOG_CONFIGS); do signoff run $$config $(SIGNOFF_FLAGS) || exit 1; done
 
 # pictures of the drawn blocks for doc/, committed
@@ -45,7 +60,7 @@ layout-png: layout-gds
 
 # plots of doc/datasheet.md, committed, from the waveform and converter benches
 # on the extracted core and the model sweep in doc/sweep.md (needs matplotlib)
-plots: netlist layout-gds
+plots: netlist layout-gds extracted
 	$(PYTHON) scripts/datasheet_plots.py
 
 # whole converter at tt, 0.55 V, 2 uA, 250 kHz
@@ -113,30 +128,32 @@ crossings: netlist
 # real-number model against the transistors at every corner
 # signoff sim exits 1 when a row is missed, which model_efficiency (a stretch
 # row) is at ff_hot. A run that gave no figure, or any other exit, fails.
-model: netlist layout-gds
+model: netlist layout-gds extracted
 	signoff sim signoff/tahboost.toml model --out build/model > build/model.log 2>&1; status=$$?; \
 	grep -E '^(model |row )' build/model.log; \
 	if [ $$status -gt 1 ] || grep -qE 'exited with|gave no value' build/model.log; then cat build/model.log >&2; exit 1; fi
 
 # model efficiency over VIN and load at every corner, written to doc/sweep.md
-sweep: netlist layout-gds
+sweep: netlist layout-gds extracted
 	$(PYTHON) scripts/sweep.py
 
 # results table of the last sign-off run into README.md
 summary:
 	$(PYTHON) scripts/summary.py
 
-# The analog configurations run beside the main one, because each of them has
-# only three converter runs and would leave most cores idle on its own. Their
-# logs are printed in order once all have ended, and any failure fails the test.
+# The unit tests and the analog configurations run beside the main one, because
+# each of them is short or has only three converter runs, and would leave most
+# cores idle on its own. Their logs are printed in order once all have ended, and
+# any failure fails the test.
 CONFIGS := signoff/tahboost.toml $(ANALOG_CONFIGS)
 
-test: netlist layout-gds
-	$(PYTHON) -m pytest -q tests
+test: netlist layout-gds extracted
 	@mkdir -p build/logs
-	@pids=""; for config in $(CONFIGS); do \
+	@$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1 & pids="$$!"; \
+	for config in $(CONFIGS); do \
 	  signoff run $$config $(SIGNOFF_FLAGS) > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	echo "== pytest tests"; cat build/logs/pytest.log; \
 	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -171,7 +171,9 @@ xslow unit powerup_gate ramp_cycles=40
 .option method=gear
 * A quarter of a period past the 72 cycles, so that a phase 2 which the last
 * cycle keeps against its decision still ends inside the run and is timed.
-.tran 2n {72.25/fclk} uic
+* Steps of up to 10 ns time the edges to about 2 ns (CLKG 74.4 ns at ss_cold,
+* against 72.4 ns with 2 ns steps), and the rows only count pulses.
+.tran 10n {72.25/fclk} uic
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 * tahboost start-up: VIN ramps from zero with the load connected
 
 .param vdd=0.55 iload=2u fclk=250k reg=0
-.param ramp=10 cycles=150 average=10
+.param ramp=10 cycles=100 average=10
 .csparam vdd={vdd}
 .csparam reg={reg}
 .csparam fclk={fclk}
@@ -30,6 +30,9 @@ xdut vin vout 0 clk reg tahboost
 vload vout load 0
 bload load 0 i={iload}*min(max(v(load), 0)/0.2, 1)
 
+* The run ends at the 100 cycles that the rows allow. At ss_cold the last two
+* averages then differ by 0.39 %, against 0.014 % after 150 cycles, and the
+* start-up figure moves from 45.02 to 44.96 cycles.
 .option method=gear
 .tran {0.0025/fclk} {cycles/fclk}
 

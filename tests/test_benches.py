@@ -269,35 +269,47 @@ def test_converter_missing_p2b(tmp_path):
         run_bench(tmp_path, "converter.sp", "converter_no_p2b.spice", **SHORT)
 
 
-# start-up, 150 cycles at 1 MHz
+# start-up, 100 cycles at 1 MHz
+
+def exponential_average(begin, end):
+    # 1.2 V with an 8 us time constant, averaged from begin to end in us
+    return 1.2 * (1 - 8 / (end - begin) * (math.exp(-begin / 8) - math.exp(-end / 8)))
+
+
+def exponential_drift():
+    final = exponential_average(90, 100)
+    return (final - exponential_average(80, 90)) / (final + 1e-3)
+
 
 def test_startup_exponential(tmp_path):
     # Settles at 1.2 V, above 2.3 * 0.5 V. The dip at 30 us gives a second
     # 90 % crossing near 31.5 us, which must not count.
     figures = run_bench(tmp_path, "startup.sp", "startup_exponential.spice", fclk="1Meg", vdd=0.5)
-    check(figures, cycles_to_90=8 * math.log(10), vout_final=1.2, started=1, drift=0)
+    check(figures, cycles_to_90=8 * math.log(10), vout_final=1.2, started=1)
+    assert figures["drift"] == pytest.approx(exponential_drift(), rel=0.05)
 
 
 def test_startup_below_floor(tmp_path):
     # same output, below 2.3 * 0.55 V
     figures = run_bench(tmp_path, "startup.sp", "startup_exponential.spice", fclk="1Meg", vdd=0.55)
-    check(figures, cycles_to_90=1e4, vout_final=1.2, started=0, drift=0)
+    check(figures, cycles_to_90=1e4, vout_final=1.2, started=0)
+    assert figures["drift"] == pytest.approx(exponential_drift(), rel=0.05)
 
 
 def test_startup_still_rising(tmp_path):
-    # Averages over 140-150 us and 130-140 us are the ramp at 145 us and
-    # 135 us. Without the drift check this would pass at 130.5 cycles.
+    # Averages over 90-100 us and 80-90 us are the ramp at 95 us and
+    # 85 us. Without the drift check this would pass at 85.5 cycles.
     figures = run_bench(tmp_path, "startup.sp", "startup_rising.spice", fclk="1Meg", vdd=0.5)
-    final = 0.01 * 145
-    before = 0.01 * 135
+    final = 0.015 * 95
+    before = 0.015 * 85
     check(figures, cycles_to_90=1e4, vout_final=final, started=0, drift=(final - before) / final)
 
 
 def test_startup_sagging(tmp_path):
-    # Falling output, so a drift with its sign kept would pass at 7.1 cycles.
+    # Falling output, so a drift with its sign kept would pass at 7.8 cycles.
     figures = run_bench(tmp_path, "startup.sp", "startup_sagging.spice", fclk="1Meg", vdd=0.5)
-    final = 1.6 - 0.0025 * (145 - 10)
-    before = 1.6 - 0.0025 * (135 - 10)
+    final = 1.6 - 0.0025 * (95 - 10)
+    before = 1.6 - 0.0025 * (85 - 10)
     check(figures, cycles_to_90=1e4, vout_final=final, started=0, drift=(before - final) / final)
 
 

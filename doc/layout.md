@@ -61,6 +61,8 @@ The fault `tests/faults/joined_nwell.patch` paints one n-well across SWvdd1 M2 a
 
 The extracted core is one flat subcircuit, and signoff names its inner nets after the schematic with the hierarchy flattened (a net n inside x1 becomes x1_n). Signoff renames probes only below an instance that the deck itself makes, and the benches reach the core as `xdut.xcore`. The gates that the benches probe are therefore nets of tahboost_core itself (GATE_VDD1, GATE_VDD2, GATE_VOUT and the driver outputs), which keep their names in the extraction.
 
+Magic writes each 5 um finger of the switches and drivers as a device of its own, 408 in all, and these made every converter run about four times slower than the schematic. The netlist that every configuration simulates is therefore Magic's with each set of parallel fingers merged into one device (`scripts/merge_fingers.py`, `make extracted`, `build/merged/tahboost_core.spice`). Fingers merge where they share gate, bulk, length and width, and their drain and source are the same two nets in either order. The merged device keeps the finger's width, because the kit's threshold terms depend on w, and takes m and mult set to the finger count, so that one mismatch draw has the spread of the whole switch. Junction areas and perimeters are summed per net and shared out again. Every wiring capacitor is kept, and signoff checks the merged netlist against the schematic (37 devices) and against Magic's capacitance, besides the layout's own LVS. On a 6-cycle converter run at tt, 0.55 V and 2 uA (ngspice on the deck of `signoff sim signoff/tahboost.toml converter`, with the core swapped), the merged netlist ran in 6.1 s against 26.7 s and gave the same VOUT to 0.1 mV, efficiency within 0.04 points and every switch turn-off within 0.4 ns. A 40-finger NMOS written both ways gave the same off current and gate charging to four digits, where one device of the summed width (w 200, nf 40) leaked 10 % less.
+
 The wiring costs Vout at ss_cold. At VIN 0.5 V and 2 uA the schematic gives 1.189 V and the extracted core 1.158 V (`signoff run signoff/tahboost_core.toml`). Lumped capacitors of the extracted values on the schematic's nets account for 22 mV of the 31 mV, about half on the capacitor nodes (C1T, C2T, C1B, C2B, VOUT, 86 to 168 fF each) and half on the gate nets (45 to 94 fF each).
 
 ## The phase generator, tahboost_nog
