@@ -358,8 +358,13 @@ ordinary operation, at limits and mode changes, and against its budgets.
      - serious
      - The comparator's input pair is native (nfet_05v0_nvt 4/18),
        and its decision time is measured at VIN 0.5 V and 375 kHz with
-       2 mV of overdrive.
-     - row ``reg_decision_ns`` at every corner.
+       2 mV of overdrive. At ff_hot the latch settles within a few ns,
+       so every bench with REG high holds the step to 2 ns over the first
+       200 ns of each cycle; with 10 ns steps the regulated rows missed
+       there from wrong decisions of the simulator
+       (``doc/failures/regulation-ff-hot-decisions.md``).
+     - row ``reg_decision_ns`` at every corner; rows ``reg_vout``,
+       ``reg_ripple`` and ``reg_startup`` at ff_hot.
    * - 26
      - Four bare diodes sized for a nanoampere at tt carry tens of
        picoamperes at ss_cold, so the tap lags VOUT by several periods and

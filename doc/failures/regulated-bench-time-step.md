@@ -8,3 +8,5 @@ A transfer is refined by the step control only around its edges. Between them th
 
 ## Fix
 The regulated bench keeps the converter bench's 10 ns steps, as every other bench of the converter does, and its figures come from runs made with them. A run costs about three times as much in its skipped cycles.
+
+The 10 ns steps later proved too long for the comparator's latch at ff_hot, so every bench with REG high now also stops every 2 ns over the first 200 ns of each cycle (`doc/failures/regulation-ff-hot-decisions.md`).
