@@ -98,7 +98,7 @@ Every block is drawn by a Magic script from the PDK's own device generators, wit
 | tahboost_nog, the phase generator | `layout/tahboost_nog.tcl` | 5,892 um2 | `signoff/tahboost_nog.toml`, dead_time_phase1_end with the drawn core as load |
 | tahboost_caps, C1, C2 and COUT | `layout/tahboost_caps.tcl` | 295,758 um2 | `signoff/tahboost_caps.toml`, vout_min |
 
-The areas are the area_um2 figures of those runs. The three blocks add up to 318,818 um2, of which the capacitors take 93 %. The top level, which places the blocks and wires them together, is not drawn, so the converter's own area will be somewhat larger. Each block passes DRC and LVS there, and `signoff/tahboost.toml` simulates all three from their extraction in every row. `doc/layout.md` describes the floorplans, wells and extraction.
+The areas are the area_um2 figures of those runs. The three blocks add up to 318,818 um2, of which the capacitors take 93 %. The top level, which places the blocks and wires them together, is not drawn, so the converter's own area will be somewhat larger. Each block passes DRC and LVS there, and `signoff/tahboost.toml` simulates all three from their extraction in every row. The core's extraction is simulated with its parallel fingers merged into one device each (`make extracted`), which gives the same figures four times faster. `doc/layout.md` describes the floorplans, wells and extraction.
 
 ![tahboost_core](doc/tahboost_core.png)
 
@@ -203,7 +203,7 @@ On a fresh machine with the tools below, two commands do all the set-up and chec
 
 ```
 make sim-typ    # netlists the xschem cells and runs the whole converter at tt, 0.55 V, 2 uA, 250 kHz
-make test       # the project's own tests, then signoff run on every configuration in signoff/
+make test       # the project's own tests and signoff run on every configuration in signoff/, side by side
 ```
 
 `make start` runs the start-up bench at tt and `make noload` the no-load bench, both with REG low. The regulated mode's benches (regulated, reg_mode, controller, comparator, reference, divider, gate) run with `signoff sim`, as below. `make model` runs the model bench at every corner, and `make sweep` writes `doc/sweep.md`. `make plots` draws the PNG plots of `doc/datasheet.md` from the waveforms, startup_waveform and converter benches on the extracted core and from `doc/sweep.md`. `make layout` draws the three blocks and runs their analog configurations, and `make layout-png` draws their pictures. `make switches`, `make losses` and `make crossings` write `doc/switches.md`, `doc/losses.md` and `doc/crossings.md`, and `make summary` copies the last sign-off table into this file. Any bench runs at any corner with `signoff sim signoff/tahboost.toml BENCH --corner ss_cold`, with every block extracted, or on the schematics with `--schematic`.
