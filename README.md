@@ -1,6 +1,6 @@
 # tahboost
 
-tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 for a wearable chip's always-on domain. It takes a 0.5 to 0.6 V thermoelectric or photovoltaic cell and makes a rail near 1.4 V at microamps. At the typical corner, 0.55 V in, 2 uA out and 250 kHz, it gives 1.465 V at 66.7 % efficiency with every block extracted, the phase generator and gate drive counted, and starts in 23.6 cycles. At ss_cold with 0.5 V in it holds 1.188 V against the 1.15 V of its row. At ff_hot the PMOS switches leak, and efficiency there is 39.4 % against 55 % (`signoff run signoff/tahboost.toml`, results below). `doc/datasheet.md` is the datasheet for integrating the block.
+tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 for a wearable chip's always-on domain. It takes a 0.5 to 0.6 V thermoelectric or photovoltaic cell and makes a rail near 1.4 V at microamps. At the typical corner, 0.55 V in, 2 uA out and 250 kHz, it gives 1.465 V at 66.5 % efficiency with every block extracted, the phase generator and gate drive counted, and starts in 23.6 cycles. At ss_cold with 0.5 V in it holds 1.187 V against the 1.15 V of its row. At ff_hot the PMOS switches leak, and efficiency there is 38.8 % against 55 % (`signoff run signoff/tahboost.toml`, results below). `doc/datasheet.md` is the datasheet for integrating the block.
 
 ```
         CLK (VIN level)          REG
@@ -63,14 +63,14 @@ With REG high, from `signoff run signoff/tahboost.toml` (the converter's blocks 
 
 | figure | row | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| average Vout, VIN 0.55 and 0.6 V, no load to 2 uA | reg_vout | 1.19 to 1.31 | 1.242 to 1.280 | 1.226 to 1.273 | 1.215 to 1.353, missed | V |
-| ripple at the same points | reg_ripple | at most 120 | 99.0 | 76.9 | 193, missed | mV |
-| efficiency at 0.55 V, 2 uA | reg_efficiency | at least 60 | 66.2 | 63.8 | 38.3, missed | % |
-| efficiency at 0.55 V, 0.2 uA | reg_efficiency_light | at least 55 | 62.7 | 63.8 | 7.7, missed | % |
+| average Vout, VIN 0.55 and 0.6 V, no load to 2 uA | reg_vout | 1.19 to 1.31 | 1.245 to 1.279 | 1.226 to 1.273 | 1.215 to 1.248 | V |
+| ripple at the same points | reg_ripple | at most 120 | 96.8 | 88.5 | 115.5 | mV |
+| efficiency at 0.55 V, 2 uA | reg_efficiency | at least 60 | 67.1 | 63.8 | 37.9, missed | % |
+| efficiency at 0.55 V, 0.2 uA | reg_efficiency_light | at least 55 | 62.9 | 63.4 | 7.7, missed | % |
 | input power with no load, 0.55 V | reg_noload_power | at most 0.5 | 0.067 | | | uW |
 | controller supply, REG high and REG low | reg_controller_nw, reg_controller_off_nw | at most 20 and 10 | 20.76, missed, and 9.78 | | | nW |
 
-At ff_hot the comparator calls transfers that are not needed (`doc/failures/regulation-ff-hot-decisions.md`), and the PMOS switches leak as they do with REG low. These rows, and the controller's supply with REG high, stand in `signoff/pending`.
+At ff_hot the PMOS switches leak as they do with REG low, so the efficiency rows miss there. These two rows, and the controller's supply with REG high, stand in `signoff/pending`. At ff_hot the comparator's latch settles within a few ns, and every bench with REG high holds the simulation step to 2 ns over the first 200 ns of each cycle to follow it (`doc/failures/regulation-ff-hot-decisions.md`).
 
 ## Switches
 
@@ -86,7 +86,7 @@ At ff_hot the comparator calls transfers that are not needed (`doc/failures/regu
 
 Every transistor has L of at least 0.5 um. At that length the halo implant no longer lifts the nfet_01v8_lvt threshold, and an off pfet_01v8_lvt at ff_hot leaks 3.3 nA per um instead of 42 nA at 0.35 um. The NMOS ground switches and SWi1 (which has 2 VIN of drive) are made strong, because they hardly leak. The lvt PMOS switches are no wider than Vout at ss_cold needs, because at ff_hot SWvout leaks about a quarter of its on current at ss_cold and the others about a tenth, whatever their width. `doc/losses.md` splits the input energy of a cycle by device at each corner (`make losses`), `doc/switches.md` gives each switch's on-resistance and off current (`make switches`), and `doc/sizing.md` records every sizing tried.
 
-The highest node is C1T, with the SWvdd1 gate on it. With no load at VIN 0.6 V it reaches 1.785 V at tt, 1.787 V at ss_cold and 1.745 V at ff_hot against the 1.8 V rating of the devices, which the project's row node_max holds at every corner (`signoff run signoff/tahboost.toml`, every block extracted). VIN must therefore stay at or under 0.6 V.
+The highest node is C1T, with the SWvdd1 gate on it. With no load at VIN 0.6 V it reaches 1.784 V at tt, 1.787 V at ss_cold and 1.743 V at ff_hot against the 1.8 V rating of the devices, which the project's row node_max holds at every corner (`signoff run signoff/tahboost.toml`, every block extracted). VIN must therefore stay at or under 0.6 V.
 
 ## Layout
 
@@ -161,15 +161,15 @@ Worst is the worst value over the corners and mismatch samples that the row cove
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Vout at Vin 0.55 V, 2 uA, 250 kHz, typical corner | at least 1.3 | 1.4651 | V | tt fclk=250000.0 iload=2e-06 vdd=0.55 | 1.4651 | 1.4651 | met on the schematic |
-| Vout at Vin 0.55 V, 2 uA, 250 kHz, every corner | at least 1.3 | 1.367 | V | ff_hot fclk=250000.0 iload=2e-06 vdd=0.55 | 1.367 | 1.4651 | met on the schematic |
+| Vout at Vin 0.55 V, 2 uA, 250 kHz, every corner | at least 1.3 | 1.3669 | V | ff_hot fclk=250000.0 iload=2e-06 vdd=0.55 | 1.3669 | 1.4651 | met on the schematic |
 | Vout at Vin 0.5 V, 2 uA, 250 kHz, every corner, extracted core | at least 1.15 | 1.1874 | V | ss_cold fclk=250000.0 iload=2e-06 vdd=0.5 | 1.1874 | 1.3172 | met on the schematic |
-| efficiency at Vin 0.55 V, 2 uA, 250 kHz, phase generator and gate drive counted, extracted core | at least 65 | 66.517 | % | tt fclk=250000.0 iload=2e-06 vdd=0.55 | 66.517 | 66.517 | met on the schematic |
-| efficiency at Vin 0.55 V, 2 uA, 250 kHz, every corner, extracted core | at least 55 | 38.765 | % | ff_hot fclk=250000.0 iload=2e-06 vdd=0.55 | 38.765 | 66.549 | missed on the schematic |
-| efficiency at 0.2 uA and 25 kHz, Vin of the corner, every corner | at least 50 | 7.2199 | % | ff_hot fclk=25000.0 iload=2e-07 | 7.2199 | 67.76 | missed on the schematic |
-| clock cycles from all nodes at zero, Vin ramping under 2 uA at 250 kHz, to 90 % of final Vout | at most 100 | 45.021 | cycles | ss_cold fclk=250000.0 iload=2e-06 | 18.562 | 45.021 | met on the schematic |
-| the start-up row over fixed-seed mismatch samples at slow and 0 C | at most 100 | 48.129 | cycles | ss_cold fclk=250000.0 iload=2e-06 sample 6 | 44.009 | 48.129 | met on the schematic |
-| input power with no load at 250 kHz, typical corner | at most 1.5 | 1.3368 | uW | tt fclk=250000.0 | 1.3368 | 1.3368 | met on the schematic |
-| magnitude of the model's Vout error against the transistors at 2 uA, 250 kHz, Vin of the corner | at most 3 | 0.64577 | % | ff_hot | 0.081366 | 0.64577 | met |
+| efficiency at Vin 0.55 V, 2 uA, 250 kHz, phase generator and gate drive counted, extracted core | at least 65 | 66.532 | % | tt fclk=250000.0 iload=2e-06 vdd=0.55 | 66.532 | 66.532 | met on the schematic |
+| efficiency at Vin 0.55 V, 2 uA, 250 kHz, every corner, extracted core | at least 55 | 38.771 | % | ff_hot fclk=250000.0 iload=2e-06 vdd=0.55 | 38.771 | 66.549 | missed on the schematic |
+| efficiency at 0.2 uA and 25 kHz, Vin of the corner, every corner | at least 50 | 7.2198 | % | ff_hot fclk=25000.0 iload=2e-07 | 7.2198 | 67.76 | missed on the schematic |
+| clock cycles from all nodes at zero, Vin ramping under 2 uA at 250 kHz, to 90 % of final Vout | at most 100 | 44.963 | cycles | ss_cold fclk=250000.0 iload=2e-06 | 18.562 | 44.963 | met on the schematic |
+| the start-up row over fixed-seed mismatch samples at slow and 0 C | at most 100 | 45.099 | cycles | ss_cold fclk=250000.0 iload=2e-06 sample 8 | 43.962 | 45.099 | met on the schematic |
+| input power with no load at 250 kHz, typical corner | at most 1.5 | 1.3372 | uW | tt fclk=250000.0 | 1.3372 | 1.3372 | met on the schematic |
+| magnitude of the model's Vout error against the transistors at 2 uA, 250 kHz, Vin of the corner | at most 3 | 0.64583 | % | ff_hot | 0.081571 | 0.64583 | met |
 | start-up at Vin 0.4 V with 0.2 uA and 25 kHz, typical corner | at most 100 | 22.569 | cycles | tt fclk=25000.0 iload=2e-07 vdd=0.4 | 22.569 | 22.569 | met on the schematic (stretch) |
 | lowest model efficiency at Vin 0.55 V from 0.2 to 3 uA, clock scaled with load from 25 to 375 kHz | at least 60 | 6.614 | % | ff_hot vdd=0.55 | 6.614 | 65.421 | missed (stretch) |
 | dead time from P1D falling to P2B falling, with the six drivers as load, every corner | at most 200 | 146.2 | ns | ss_cold fclk=25000.0 | 81.47 | 146.2 | met |
@@ -177,20 +177,20 @@ Worst is the worst value over the corners and mismatch samples that the row cove
 | dead time less twice the slowest switch turn-off, worse edge, in the converter at Vin 0.55 V, 2 uA, 250 kHz, every corner | at least 0 | -267.1 | ns | ss_cold fclk=250000.0 iload=2e-06 vdd=0.55 | -267.1 | 29.3 | missed on the schematic |
 | SWvdd gate below its own node in phase 2 at no load, worse of SWvdd1 and SWvdd2, every corner | at most 50 | 7.853e-05 | mV | ff_hot | 2.2551e-06 | 7.853e-05 | met |
 | highest node voltage with no load at Vin 0.6 V, 250 kHz, every corner | at most 1.8 | 1.7869 | V | ss_cold fclk=250000.0 vdd=0.6 | 1.743 | 1.7869 | met on the schematic |
-| regulated Vout, average over whole cycles, REG high, 250 kHz, no load to 2 uA, every corner | at least 1.19, at most 1.31 | 1.3534 | V | ff_hot fclk=250000.0 iload=0 vdd=0.6 | 1.2148 | 1.3534 | missed on the schematic |
-| the regulated Vout row over fixed-seed mismatch samples at tt, VIN 0.55 V, 2 uA | at least 1.19, at most 1.31 | 1.2221 | V | tt fclk=250000.0 iload=2e-06 vdd=0.55 sample 2 | 1.2221 | 1.2763 | met on the schematic |
-| Vout at Vin 0.5 V, 2 uA, 250 kHz with REG high, every corner | at least 1.15 | 1.1842 | V | ff_hot fclk=250000.0 iload=2e-06 vdd=0.5 | 1.1842 | 1.2356 | met on the schematic |
-| regulated Vout ripple, peak to peak, at the reg_vout points, every corner | at most 120 | 193.02 | mV | ff_hot fclk=250000.0 iload=2e-07 vdd=0.6 | 53.022 | 193.02 | missed on the schematic |
-| efficiency with REG high at Vin 0.55 V, 2 uA, 250 kHz, over whole regulation cycles, every corner | at least 60 | 38.34 | % | ff_hot fclk=250000.0 iload=2e-06 vdd=0.55 | 38.34 | 66.191 | missed on the schematic |
-| efficiency with REG high at Vin 0.55 V, 0.2 uA, 250 kHz, over whole regulation cycles, every corner | at least 55 | 7.6904 | % | ff_hot fclk=250000.0 iload=2e-07 vdd=0.55 | 7.6904 | 63.792 | missed on the schematic |
-| input power with REG high and no load at Vin 0.55 V, 250 kHz, over a whole regulation cycle, typical corner | at most 0.5 | 0.067317 | uW | tt fclk=250000.0 iload=0 vdd=0.55 | 0.067317 | 0.067317 | met on the schematic |
-| highest node voltage with REG high and no load at Vin 0.6 V, 250 kHz, every corner | at most 1.7 | 1.6511 | V | ff_hot fclk=250000.0 iload=0 vdd=0.6 | 1.5834 | 1.6511 | met on the schematic |
-| start-up with REG high: clock cycles from all nodes at zero, Vin ramping under 2 uA at 250 kHz, to 90 % of final Vout, over 100 cycles | at most 100 | 10000 | cycles | ff_hot cycles=100 fclk=250000.0 iload=2e-06 reg=1 | 18.591 | 10000 | missed on the schematic |
+| regulated Vout, average over whole cycles, REG high, 250 kHz, no load to 2 uA, every corner | at least 1.19, at most 1.31 | 1.2148 | V | ff_hot fclk=250000.0 iload=2e-06 vdd=0.55 | 1.2148 | 1.2788 | met on the schematic |
+| the regulated Vout row over fixed-seed mismatch samples at tt, VIN 0.55 V, 2 uA | at least 1.19, at most 1.31 | 1.2936 | V | tt fclk=250000.0 iload=2e-06 vdd=0.55 sample 7 | 1.2146 | 1.2936 | met on the schematic |
+| Vout at Vin 0.5 V, 2 uA, 250 kHz with REG high, every corner | at least 1.15 | 1.19 | V | ss_cold fclk=250000.0 iload=2e-06 vdd=0.5 | 1.19 | 1.2355 | met on the schematic |
+| regulated Vout ripple, peak to peak, at the reg_vout points, every corner | at most 120 | 115.45 | mV | ff_hot fclk=250000.0 iload=2e-06 vdd=0.6 | 53.03 | 115.45 | met on the schematic |
+| efficiency with REG high at Vin 0.55 V, 2 uA, 250 kHz, over whole regulation cycles, every corner | at least 60 | 37.899 | % | ff_hot fclk=250000.0 iload=2e-06 vdd=0.55 | 37.899 | 67.098 | missed on the schematic |
+| efficiency with REG high at Vin 0.55 V, 0.2 uA, 250 kHz, over whole regulation cycles, every corner | at least 55 | 7.7421 | % | ff_hot fclk=250000.0 iload=2e-07 vdd=0.55 | 7.7421 | 63.411 | missed on the schematic |
+| input power with REG high and no load at Vin 0.55 V, 250 kHz, over a whole regulation cycle, typical corner | at most 0.5 | 0.067278 | uW | tt fclk=250000.0 iload=0 vdd=0.55 | 0.067278 | 0.067278 | met on the schematic |
+| highest node voltage with REG high and no load at Vin 0.6 V, 250 kHz, every corner | at most 1.7 | 1.6189 | V | tt fclk=250000.0 iload=0 vdd=0.6 | 1.5794 | 1.6189 | met on the schematic |
+| start-up with REG high: clock cycles from all nodes at zero, Vin ramping under 2 uA at 250 kHz, to 90 % of final Vout, over 100 cycles | at most 100 | 44.138 | cycles | ss_cold fclk=250000.0 iload=2e-06 reg=1 | 14.537 | 44.138 | met on the schematic |
 | controller supply with REG high, a transfer called every cycle, Vin 0.55 V, 250 kHz, typical corner | at most 20 | 20.756 | nW | tt fclk=250000.0 reg=1 vdd=0.55 vout=1.1 | 20.756 | 20.756 | missed on the schematic |
 | controller supply with REG low, Vout at its free-running 1.465 V, Vin 0.55 V, 250 kHz, typical corner | at most 10 | 9.7805 | nW | tt fclk=250000.0 reg=0 vdd=0.55 vout=1.465 | 9.7805 | 9.7805 | met on the schematic |
 | comparator decision time with 2 mV of overdrive, Vin 0.5 V, 375 kHz, every corner | at most 1333 | 821.26 | ns | ss_cold fclk=375000.0 vdd=0.5 | 81.67 | 821.26 | met on the schematic |
 | shortest low pulse at the phase generator's clock input, in % of half a period, with REG switched at eight points of a cycle both ways, 2 uA, every corner | at least 90 | 94.895 | % | ss_cold | 94.895 | 99.295 | met on the schematic |
-| lowest Vout with REG switched at eight points of a cycle both ways, Vin of the corner, 2 uA, every corner | at least 1.15 | 1.1797 | V | ss_cold | 1.1797 | 1.2557 | met on the schematic |
+| lowest Vout with REG switched at eight points of a cycle both ways, Vin of the corner, 2 uA, every corner | at least 1.15 | 1.1791 | V | ss_cold | 1.1791 | 1.2554 | met on the schematic |
 | divider tap less VOUT/4 at VOUT 1.25 V, every corner | at least -1, at most 1 | -7.6781e-06 | mV | ss_cold | -7.6781e-06 | 6.0372e-07 | met on the schematic |
 | divider tap's step 1 us after a 50 mV step of VOUT, in % of a quarter of it, every corner | at least 90 | 99.181 | % | ss_cold | 99.181 | 99.885 | met on the schematic |
 | cycles whose phase generator clock pulse is present or missing against the decisions and REG, late decisions included, every corner | at most 0 | 0 | cycles | tt | 0 | 0 | met on the schematic |
@@ -217,7 +217,7 @@ The project needs:
 
 `.ci/run` installs what it can from the package registries, checks for the rest, and runs `make test`.
 
-`make test` took 109 minutes on an 8-core machine in its last local run: 8 minutes of tests, then the four configurations side by side, of which `signoff/tahboost.toml` takes the rest (90 minutes of benches and 12 of planted faults). That is well over the 30 minutes that CI was planned for. The converter and start-up benches of the specification's rows (9 and 17 runs of 10 to 19 minutes each) take most of it, and the regulated mode's 31 regulated runs add about a third. No bench has been shortened for it yet.
+`.ci/run` took 24 minutes (1448 s) in its last run, on a clean clone on an 8-core machine that two other ngspice runs shared. The unit tests took 17 minutes beside the four configurations, and `signoff/tahboost.toml` took 21 minutes of benches and 3 of planted faults. It took 108 minutes before three changes: the core's extraction is simulated with its parallel fingers merged (`doc/layout.md`), the start-up bench ends at 100 cycles instead of 150, and the gate bench steps up to 10 ns instead of 2 ns. The 24 minutes include the 2 ns steps over each decision with REG high, which came after the 108-minute run.
 
 One test case is a listed miss, marked xfail and not failing CI: `test_converter_missing_cout` in `tests/test_benches.py`. The benches take COUT's current from their own copy of it, so a converter with no COUT at all is no longer noticed by them.
 

@@ -82,20 +82,20 @@ With REG high the controller skips phase 2 whenever VOUT is above its trip point
 
 | figure | row | limit | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|---|---|
-| average Vout at VIN 0.55 V, no load, 0.2 uA, 2 uA | reg_vout | 1.19 to 1.31 | 1.259, 1.262, 1.242 | 1.251, 1.251, 1.226 | 1.237, 1.236, 1.215 | V |
-| average Vout at VIN 0.6 V, no load, 0.2 uA, 2 uA | reg_vout | 1.19 to 1.31 | 1.279, 1.280, 1.253 | 1.273, 1.265, 1.230 | 1.353, 1.342 (missed), 1.218 | V |
-| average Vout at 2 uA over 10 mismatch samples, VIN 0.55 V | reg_vout_mismatch | 1.19 to 1.31 | 1.222 to 1.276 | | | V |
-| Vout at VIN 0.5 V, 2 uA | reg_vout_min | at least 1.15 | 1.236 | 1.190 | 1.184 | V |
-| ripple at VIN 0.55 V, no load, 0.2 uA, 2 uA | reg_ripple | at most 120 | 62.9, 62.6, 78.4 | 53.0, 54.8, 67.3 | 74.7, 108.1, 120.6 (missed) | mV |
-| ripple at VIN 0.6 V, no load, 0.2 uA, 2 uA | reg_ripple | at most 120 | 84.5, 84.0, 99.0 | 72.8, 74.7, 76.9 | 128.4, 193, 191 (missed) | mV |
-| efficiency at VIN 0.55 V, 2 uA | reg_efficiency | at least 60 | 66.2 | 63.8 | 38.3, missed | % |
-| efficiency at VIN 0.55 V, 0.2 uA | reg_efficiency_light | at least 55 | 62.7 | 63.8 | 7.7, missed | % |
+| average Vout at VIN 0.55 V, no load, 0.2 uA, 2 uA | reg_vout | 1.19 to 1.31 | 1.259, 1.260, 1.245 | 1.251, 1.250, 1.226 | 1.232, 1.230, 1.215 | V |
+| average Vout at VIN 0.6 V, no load, 0.2 uA, 2 uA | reg_vout | 1.19 to 1.31 | 1.279, 1.278, 1.258 | 1.273, 1.266, 1.238 | 1.248, 1.240, 1.224 | V |
+| average Vout at 2 uA over 10 mismatch samples, VIN 0.55 V | reg_vout_mismatch | 1.19 to 1.31 | 1.215 to 1.294 | | | V |
+| Vout at VIN 0.5 V, 2 uA | reg_vout_min | at least 1.15 | 1.235 | 1.190 | 1.204 | V |
+| ripple at VIN 0.55 V, no load, 0.2 uA, 2 uA | reg_ripple | at most 120 | 62.9, 62.3, 79.2 | 53.0, 54.6, 67.3 | 75.3, 79.7, 89.5 | mV |
+| ripple at VIN 0.6 V, no load, 0.2 uA, 2 uA | reg_ripple | at most 120 | 84.5, 89.2, 96.8 | 72.8, 72.6, 88.5 | 82.5, 97.7, 115.5 | mV |
+| efficiency at VIN 0.55 V, 2 uA | reg_efficiency | at least 60 | 67.1 | 63.8 | 37.9, missed | % |
+| efficiency at VIN 0.55 V, 0.2 uA | reg_efficiency_light | at least 55 | 62.9 | 63.4 | 7.7, missed | % |
 | input power with no load, VIN 0.55 V | reg_noload_power | at most 0.5 | 0.067 | | | uW |
-| highest node with no load at VIN 0.6 V | reg_node_max | at most 1.7 | 1.619 | 1.583 | 1.651 | V |
-| start-up to 90 % of final Vout, 2 uA | reg_startup | at most 100 | 18.6 | 44.2 | not settled, missed | cycles |
+| highest node with no load at VIN 0.6 V | reg_node_max | at most 1.7 | 1.619 | 1.583 | 1.579 | V |
+| start-up to 90 % of final Vout, 2 uA | reg_startup | at most 100 | 18.6 | 44.1 | 14.5 | cycles |
 | comparator decision, 2 mV overdrive, VIN 0.5 V, 375 kHz | reg_decision_ns | at most 1333 | 165 | 821 | 82 | ns |
 | shortest CLKG low pulse with REG switched at eight points both ways | reg_mode | at least 90 | 98.7 | 94.9 | 99.3 | % of half a period |
-| lowest Vout while REG is switched | reg_mode_vout | at least 1.15 | 1.256 | 1.180 | 1.250 | V |
+| lowest Vout while REG is switched | reg_mode_vout | at least 1.15 | 1.255 | 1.179 | 1.199 | V |
 | divider tap less VOUT/4 at 1.25 V | reg_divider_ratio | -1 to 1 | 0.000 | 0.000 | 0.000 | mV |
 | divider tap's step 1 us after a 50 mV step of VOUT | reg_divider_step | at least 90 | 99.85 | 99.18 | 99.88 | % of a quarter |
 | phase 2 pulses present or missing against the decisions | reg_gate_pattern | 0 | 0 | 0 | 0 | cycles |
@@ -103,7 +103,7 @@ With REG high the controller skips phase 2 whenever VOUT is above its trip point
 | controller supply, REG high, a transfer every cycle | reg_controller_nw | at most 20 | 20.76, missed | | | nW |
 | controller supply, REG low, VOUT 1.465 V | reg_controller_off_nw | at most 10 | 9.78 | | | nW |
 
-At tt and ss_cold every row is met but the controller's supply with REG high, 0.76 nW over after three attempts. At ff_hot the comparator calls a transfer in the cycle after each skipped one while VOUT is well above the trip point, so at VIN 0.6 V the average settles at 1.35 V and the ripple doubles, and the start-up bench finds the output still moving by 1.9 % between its last two 10-cycle averages (`doc/failures/regulation-ff-hot-decisions.md`). The efficiency rows miss at ff_hot for the leakage of the PMOS switches, as with REG low. All of these stand in signoff/pending. The divider's DC error is zero to the bench's precision because its four diodes are alike without mismatch; its mismatch is judged through reg_vout_mismatch. The 5 V devices of the controller (the natives of the reference and the comparator, and the reference's thick-oxide diodes) see at most VIN.
+Every row is met at tt and ss_cold but the controller's supply with REG high, 0.76 nW over after three attempts, and at ff_hot but the two efficiency rows, which miss there for the leakage of the PMOS switches, as with REG low. These three stand in signoff/pending. At ff_hot the comparator's latch settles within a few ns, and every bench with REG high holds the simulation step to 2 ns over the first 200 ns of each cycle to follow it. With the 10 ns steps of the other benches the latch landed on either side after a skipped cycle, and VOUT settled at 1.35 V at VIN 0.6 V (`doc/failures/regulation-ff-hot-decisions.md`). The divider's DC error is zero to the bench's precision because its four diodes are alike without mismatch; its mismatch is judged through reg_vout_mismatch. The 5 V devices of the controller (the natives of the reference and the comparator, and the reference's thick-oxide diodes) see at most VIN.
 
 ![regulated mode](regulated.png)
 
