@@ -217,6 +217,13 @@ A double-tail comparator: a clocked integrator of a native pair (nfet_05v0_nvt 4
 
 The minimum latch gave an offset sigma of 8.7 mV over 10 seeds at tt, because the integrator's gain is only about 5 at 0.5 V and the latch PMOS (24 mV of threshold sigma at 0.42/0.5) sets the trip point (`doc/failures/comparator-latch-offset.md`). The kept latch gives 3.5 mV over seeds 1 to 10. At VOUT that is 14 mV, against the 60 mV half-band.
 
+In the loop the comparator is fastest at ff_hot. There OUTP or OUTN falls through VIN/2 37 to 41 ns after CLKC rises through it, at VIN 0.6 V with 1.3 to 31 mV at the input (the reg_waveforms deck at ff_hot run with `ngspice -b` and 2 ns steps), against 165 ns at tt and 821 ns at ss_cold in the comparator bench. DP and DN pass the release point of MRP and MRN at about 30 mV/ns, so both sides of the latch are let go within a fraction of a nanosecond, and the latch settles within a few ns. A run of the whole converter with REG high must therefore step at most 2 ns over the decision, or it lands the latch on the wrong side in the cycles after a skip (`doc/failures/regulation-ff-hot-decisions.md`). With those steps the regulated bench gives, in `signoff run signoff/tahboost.toml` (converter blocks extracted, controller from its schematics):
+
+| VIN, load | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.6 V, no load: Vout, ripple | 1.279 V, 84.5 mV | 1.273 V, 72.8 mV | 1.248 V, 82.5 mV |
+| 0.55 V, 2 uA: Vout, ripple | 1.245 V, 79.2 mV | 1.226 V, 67.3 mV | 1.215 V, 89.5 mV |
+
 ### Clock gate
 
 The gate catches the decision in a NAND set-reset latch whose inputs are gated with CLK, copies it into a hold latch while CLK is high, and drives CLKG = CLK or HOLD. Its versions, from the gate bench at tt unless named (`benches/gate.sp`):
