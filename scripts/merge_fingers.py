@@ -54,7 +54,7 @@ def merge(lines):
     """Lines of the merged netlist, and the device counts before and after."""
     groups = {}
     order = []
-    for index, line in enumerate(lines):
+    for line in lines:
         device = parse_device(line)
         if device is None:
             order.append(line)
