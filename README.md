@@ -1,6 +1,6 @@
 # tahboost
 
-tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 for a wearable chip's always-on domain. It takes a 0.5 to 0.6 V thermoelectric or photovoltaic cell and makes a rail near 1.4 V at microamps. At the typical corner, 0.55 V in, 2 uA out and 250 kHz, it gives 1.465 V at 66.5 % efficiency with every block extracted, the phase generator and gate drive counted, and starts in 23.6 cycles. At ss_cold with 0.5 V in it holds 1.187 V against the 1.15 V of its row. At ff_hot the PMOS switches leak, and efficiency there is 38.8 % against 55 % (`signoff run signoff/tahboost.toml`, results below). `doc/datasheet.md` is the datasheet for integrating the block.
+tahboost is a 3x series-parallel switched-capacitor step-up converter in SKY130 for a wearable chip's always-on domain. It takes a 0.5 to 0.6 V thermoelectric or photovoltaic cell and makes a rail near 1.4 V at microamps. At the typical corner, 0.55 V in, 2 uA out and 250 kHz, it gives 1.465 V at 66.5 % efficiency with every block extracted, the phase generator and gate drive counted, and starts in 23.6 cycles. At ss_cold with 0.5 V in it holds 1.187 V against the 1.15 V of its row. At ff_hot the PMOS switches leak, and efficiency there is 38.8 % against 55 % (`signoff run signoff/tahboost.toml`, results below). At the kit's skewed corners sf and fs it fails at 0 C, and light-load efficiency also misses at tt and 70 C (datasheet). `doc/datasheet.md` is the datasheet for integrating the block.
 
 ```
         CLK (VIN level)          REG

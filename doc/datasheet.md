@@ -28,7 +28,7 @@ The drawn core (tahboost_core) has the ports VIN, VOUT, VSS, C1T, C1B, C2T, C2B,
 | load current, with the clock at 125 kHz per uA | 0.2 | 2 | 3 | uA |
 | load current with REG high, at a fixed 250 kHz | 0 | 2 | 2 | uA |
 
-Every testbench feeds VIN from a 10 Ohm source with 1 nF at the pin, drives CLK and REG through 10 kOhm with 20 ns edges, and loads VOUT with a current sink that holds its value above 0.2 V. The corners are tt (0.55 V, 27 C), ss_cold (ss, 0.5 V, 0 C, low resistors and capacitors) and ff_hot (ff, 0.6 V, 70 C, high resistors and capacitors). A row that names its own VIN overrides the corner's.
+Every testbench feeds VIN from a 10 Ohm source with 1 nF at the pin, drives CLK and REG through 10 kOhm with 20 ns edges, and loads VOUT with a current sink that holds its value above 0.2 V. The corners are tt (0.55 V, 27 C), ss_cold (ss, 0.5 V, 0 C, low resistors and capacitors) and ff_hot (ff, 0.6 V, 70 C, high resistors and capacitors). The figures hold at these three corners. At the kit's skewed corners the converter fails at 0 C. At sf it does not step up with VIN 0.5 V and 2 uA. At fs and sf the regulation comparator decides the wrong way, so with REG high VOUT does not reach its band. A row that names its own VIN overrides the corner's.
 
 ## Absolute maximum ratings
 
@@ -60,7 +60,7 @@ From the last `signoff run signoff/tahboost.toml`, with the converter's blocks e
 | dead time, P2B rising to P1 rising, 25 and 250 kHz | dead_time_phase2_end | at most 200 | 106.7, 107.0 | 145.2, 145.2 | 62.4, 62.4 | ns |
 | dead time less twice the slowest switch turn-off, VIN 0.55 V | dead_time_margin | at least 0 | -0.4, missed | -267.1, missed | 29.3 | ns |
 
-At ff_hot efficiency misses both its rows, at 2 uA and at light load, because the lvt PMOS switches leak at 70 C on the fast corner (see Losses below). At ss_cold the dead time is shorter than twice the slowest switch turn-off, because the lvt gates run in weak inversion there, and at tt it is 0.4 ns short. All three rows are listed in signoff/pending with their attempts.
+At ff_hot efficiency misses both its rows, at 2 uA and at light load, because the lvt PMOS switches leak at 70 C on the fast corner (see Losses below). At light load it also misses at 70 C on the typical corner. At ss_cold the dead time is shorter than twice the slowest switch turn-off, because the lvt gates run in weak inversion there, and at tt it is 0.4 ns short. All three rows are listed in signoff/pending with their attempts.
 
 ### Load at the typical corner
 
